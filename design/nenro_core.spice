@@ -1,0 +1,59 @@
+* Nenro core
+
+.subckt nenro_core vdd vss in1 in2 pd bit strobe
+
+* references and bias currents
+xbias vdd vss pd vcm_in1 vcm_in2 vcm_out ib_ota1 ib_ota2 ib_det1 ib_det2 ib_seq ready bias
+
+* peak-instant detectors
+xdet1 vdd vss in1 c1 ib_det1 vcm_out pd peak_detector
+xdet2 vdd vss in2 c2 ib_det2 vcm_out pd peak_detector
+
+* sequencer
+xseq c1 c2 pd ready ib_seq bit strobe
++ tt_pk1 tb_pk1 tt_tr1 tb_tr1 xf1 xfp1 xfn1
++ tt_pk2 tb_pk2 tt_tr2 tb_tr2 xf2 xfp2 xfn2
++ chop_d chop_x rst cm_ph1 cm_ph2 tt_s2 tb_s2 xf_s2 dec rst_q vdd vss phase_generator
+
+* loop filter
+xint1 vdd vss in1 in2 vcm_in1 vcm_in2 vcm_out ib_ota1 pd y1p y1n
++ tt_pk1 tb_pk1 tt_tr1 tb_tr1 xf1 xfp1 xfn1 tt_pk2 tb_pk2 tt_tr2 tb_tr2 xf2 xfp2 xfn2
++ chop_d chop_x rst cm_ph1 cm_ph2 integrator1
+xint2 vdd vss y1p y1n vcm_out ib_ota2 pd y2p y2n tt_s2 tb_s2 xf_s2 rst cm_ph1 cm_ph2 integrator2
+
+* quantizer
+xquant y1p y1n y2p y2n vcm_out dec rst_q bit strobe vdd vss quantizer
+
+* wire load, switch lines run the length of the integrator array
+cw1 tt_pk1 vss 20f
+cw2 tb_pk1 vss 20f
+cw3 tt_tr1 vss 20f
+cw4 tb_tr1 vss 20f
+cw5 xf1 vss 20f
+cw6 xfp1 vss 20f
+cw7 xfn1 vss 20f
+cw8 tt_pk2 vss 20f
+cw9 tb_pk2 vss 20f
+cw10 tt_tr2 vss 20f
+cw11 tb_tr2 vss 20f
+cw12 xf2 vss 20f
+cw13 xfp2 vss 20f
+cw14 xfn2 vss 20f
+cw15 chop_d vss 20f
+cw16 chop_x vss 20f
+cw17 rst vss 20f
+cw18 cm_ph1 vss 20f
+cw19 cm_ph2 vss 20f
+cw20 tt_s2 vss 10f
+cw21 tb_s2 vss 10f
+cw22 xf_s2 vss 10f
+* wire load, analog nets between blocks
+cw23 c1 vss 5f
+cw24 c2 vss 5f
+cw25 y1p vss 10f
+cw26 y1n vss 10f
+cw27 y2p vss 5f
+cw28 y2n vss 5f
+cw29 in1 vss 10f
+cw30 in2 vss 10f
+.ends nenro_core

@@ -1,0 +1,82 @@
+* Nenro quantizer
+
+.subckt strongarm inp inn clk op on vdd vss
+* tail; 2 um settles the decision in about 1 ns at the slow corner
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* input pair, wide and longer than minimum for offset
+xin1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xin2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* cross-coupled pair
+xn3 on op x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn4 op on x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp5 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp6 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* precharge
+xp7 on clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp8 op clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp9 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp10 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* wire load
+cwop op vss 2f
+cwon on vss 2f
+.ends strongarm
+
+.subckt quantizer y1p y1n y2p y2n vcm dec rst bit strobe vdd vss
+
+* decide sequence: top plates open, bottom plates open, bottom plates shared, comparator fires
+xdecb dec decb vdd vss inv
+xd1 dec d1 vdd vss dly
+xd2 d1 d2 vdd vss dly
+xd3 d2 d3 vdd vss dly
+xttop decb ttop vdd vss drv
+xd1b d1 d1b vdd vss inv
+xtbot d1b tbot vdd vss drv
+* sharing ends as soon as dec falls, before the bottom plates reconnect
+xsharen d2 dec sharen vdd vss nand2
+xshare sharen share vdd vss inv
+xclkn d3 dec clkn vdd vss nand2
+xclki clkn clki vdd vss inv
+xclk clki clk vdd vss drv
+
+* summing caps, 0.25 pF each; equal weights give a2 : a3 = 1 : 1 with b2 = 0.5
+xc1p sp b1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xc2p sp b2p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xc1n sn b1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xc2n sn b2n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+* bottom-plate capacitance, 3 % of each unit
+cb1p b1p vss 7.5f
+cb2p b2p vss 7.5f
+cb1n b1n vss 7.5f
+cb2n b2n vss 7.5f
+
+* switches
+xstp sp vcm ttop vdd vss tgate
+xstn sn vcm ttop vdd vss tgate
+xsb1p b1p y1p tbot vdd vss tgate
+xsb2p b2p y2p tbot vdd vss tgate
+xsb1n b1n y1n tbot vdd vss tgate
+xsb2n b2n y2n tbot vdd vss tgate
+xsh1 b1p b1n share vdd vss tgate
+xsh2 b2p b2n share vdd vss tgate
+
+* comparator; sharing gives sp - sn = -k (y1 + y2), so op falls for d = +1
+xsa sp sn clk op on vdd vss strongarm
+
+* output latch, cleared to d = -1 in reset
+xrstb rst rstb vdd vss inv
+xq op qb q vdd vss nand2
+xqb on q rstb qb vdd vss nand3
+xbit q bit vdd vss drv
+
+* strobe rises two delays after the decision and falls with the comparator's reset
+xdone op on done vdd vss nand2
+xdd1 done dd1 vdd vss dly
+xdd2 dd1 dd2 vdd vss dly
+xstbn done dd2 stbn vdd vss nand2
+xstbi stbn stbi vdd vss inv
+xstb stbi strobe vdd vss drv
+
+* wire load
+cwsp sp vss 3f
+cwsn sn vss 3f
+.ends quantizer
