@@ -7,13 +7,17 @@
 * node that raises y1 when a peak plate is transferred to it.
 
 * channel 1 sampling capacitors, 1 pF each
-xcin_pk1_1 tin_pk1 bin_pk1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ two 0.5 pF units, same unit as the integration caps
+* two 0.5 pF units, the unit of the integration caps
+xcin_pk1_1 tin_pk1 bin_pk1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcin_pk1_2 tin_pk1 bin_pk1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcin_tr1_1 tin_tr1 bin_tr1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ matched to the peak cap
+* matched to the peak cap
+xcin_tr1_1 tin_tr1 bin_tr1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcin_tr1_2 tin_tr1 bin_tr1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcfb_pk1_1 tfb_pk1 bfb_pk1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ feedback pair equals the input pair for full scale at TM = 1
+* feedback pair equals the input pair for full scale at TM = 1
+xcfb_pk1_1 tfb_pk1 bfb_pk1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcfb_pk1_2 tfb_pk1 bfb_pk1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcfb_tr1_1 tfb_tr1 bfb_tr1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ matched to the feedback peak cap
+* matched to the feedback peak cap
+xcfb_tr1_1 tfb_tr1 bfb_tr1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcfb_tr1_2 tfb_tr1 bfb_tr1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * channel 1 peak capture
@@ -41,13 +45,17 @@ xxfn_pk1 tfb_pk1 sum_a xfn1 vdd vss tgate
 xxfn_tr1 tfb_tr1 sum_b xfn1 vdd vss tgate
 
 * channel 2 sampling capacitors, 1 pF each
-xcin_pk2_1 tin_pk2 bin_pk2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ two 0.5 pF units, same unit as the integration caps
+* two 0.5 pF units, the unit of the integration caps
+xcin_pk2_1 tin_pk2 bin_pk2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcin_pk2_2 tin_pk2 bin_pk2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcin_tr2_1 tin_tr2 bin_tr2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ matched to the peak cap
+* matched to the peak cap
+xcin_tr2_1 tin_tr2 bin_tr2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcin_tr2_2 tin_tr2 bin_tr2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcfb_pk2_1 tfb_pk2 bfb_pk2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ feedback pair equals the input pair for full scale at TM = 1
+* feedback pair equals the input pair for full scale at TM = 1
+xcfb_pk2_1 tfb_pk2 bfb_pk2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcfb_pk2_2 tfb_pk2 bfb_pk2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcfb_tr2_1 tfb_tr2 bfb_tr2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ matched to the feedback peak cap
+* matched to the feedback peak cap
+xcfb_tr2_1 tfb_tr2 bfb_tr2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcfb_tr2_2 tfb_tr2 bfb_tr2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * channel 2 peak capture
@@ -75,12 +83,14 @@ xxfn_pk2 tfb_pk2 sum_a xfn2 vdd vss tgate
 xxfn_tr2 tfb_tr2 sum_b xfn2 vdd vss tgate
 
 * integration capacitors, 2.5 pF each
-xcint_p_1 sum_a y1p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ five units, bottom plates on the driven output
+* five units, bottom plates on the driven output
+xcint_p_1 sum_a y1p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_p_2 sum_a y1p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_p_3 sum_a y1p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_p_4 sum_a y1p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_p_5 sum_a y1p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcint_n_1 sum_b y1n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ matched to cint_p
+* matched to cint_p
+xcint_n_1 sum_b y1n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_n_2 sum_b y1n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_n_3 sum_b y1n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_n_4 sum_b y1n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
@@ -148,6 +158,7 @@ cw_ota_outn ota_outn vss 3f
 
 .subckt integrator1 vdd vss in1 in2 vcm_in1 vcm_in2 vcm_out ib pd y1p y1n tt_pk1 tb_pk1 tt_tr1 tb_tr1
 + xf1 xfp1 xfn1 tt_pk2 tb_pk2 tt_tr2 tb_tr2 xf2 xfp2 xfn2 chop_d chop_x rst cm_ph1 cm_ph2
+* The network is a subcircuit of its own so that a loop bench can open it at the OTA outputs.
 xota vdd vss ota_inp ota_inn ota_outp ota_outn vcm_out ib pd rst cm_ph1 cm_ph2 cmfb cmfb ota
 xnetwork vdd vss in1 in2 vcm_in1 vcm_in2 y1p y1n sum_a sum_b ota_inp ota_inn ota_outp ota_outn
 + tt_pk1 tb_pk1 tt_tr1 tb_tr1 xf1 xfp1 xfn1 tt_pk2 tb_pk2 tt_tr2 tb_tr2 xf2 xfp2 xfn2 chop_d chop_x rst

@@ -3,9 +3,11 @@
 .subckt int2_network vdd vss y1p y1n vcm_out y2p y2n sum_a sum_b tt_s2 tb_s2 xf_s2 rst
 
 * sampling capacitors, 1 pF each
-xcs_p_1 ts_p bs_p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ two 0.5 pF units, same unit as the integration caps
+* two 0.5 pF units, the unit of the integration caps
+xcs_p_1 ts_p bs_p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcs_p_2 ts_p bs_p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcs_n_1 ts_n bs_n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ matched to cs_p
+* matched to cs_p
+xcs_n_1 ts_n bs_n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcs_n_2 ts_n bs_n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * sampling of y1
@@ -20,11 +22,13 @@ xxs_n ts_n sum_b xf_s2 vdd vss tgate
 xxs_sh bs_p bs_n xf_s2 vdd vss tgate
 
 * integration capacitors, 2 pF each
-xcint_p_1 sum_a y2p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ four units, bottom plates on the driven output
+* four units, bottom plates on the driven output
+xcint_p_1 sum_a y2p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_p_2 sum_a y2p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_p_3 sum_a y2p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_p_4 sum_a y2p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcint_n_1 sum_b y2n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ matched to cint_p
+* matched to cint_p
+xcint_n_1 sum_b y2n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_n_2 sum_b y2n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_n_3 sum_b y2n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_n_4 sum_b y2n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
@@ -58,6 +62,7 @@ cw_y2n y2n vss 5f
 
 .subckt integrator2 vdd vss y1p y1n vcm_out ib pd y2p y2n tt_s2 tb_s2 xf_s2 rst cm_ph1 cm_ph2
 * sum_a integrates onto y2p, so it drives the inverting input
+* The network is a subcircuit of its own so that a loop bench can open it at the OTA outputs.
 xota vdd vss sum_b sum_a y2p y2n vcm_out ib pd rst cm_ph1 cm_ph2 cmfb cmfb ota
 xnetwork vdd vss y1p y1n vcm_out y2p y2n sum_a sum_b tt_s2 tb_s2 xf_s2 rst int2_network
 .ends integrator2

@@ -20,15 +20,15 @@ xbncs vbnc ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 as=5.8 ad=5.8 ps=40.58
 xbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ narrow, sets about 0.25 V across the sinks
 
 * input pair and tail
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 as=8.12 ad=8.12 ps=56.58 pd=56.58  $ seven units of the vbn diode
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 as=8.12 ad=8.12 ps=56.58 pd=56.58  $ seven vbn units, 70 uA for 10 uA on ib
 xinp foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ lvt for the 0.85 to 0.95 V input common mode
 xinn foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ matched to xinp
 
 * folded cascode, positive output
-xtopp foldp ib vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.35 as=72.5 ad=72.5 ps=500.58 pd=500.58  $ input half current plus cascode current
+xtopp foldp ib vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.35 as=72.5 ad=72.5 ps=500.58 pd=500.58  $ 6.25 times xpb: at its low drain voltage it copies a fifth less
 xcpp outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58  $ weak inversion for output headroom
 xcnp outp vbnc snkp vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ weak inversion for output headroom
-xsnkp snkp cm_gate vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 as=1.392 ad=1.392 ps=10.18 pd=10.18  $ cascode current, gate driven by the CMFB
+xsnkp snkp cm_gate vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 as=1.392 ad=1.392 ps=10.18 pd=10.18  $ 1.2 vbn units, the cascode current at cm_gate = vbn
 
 * folded cascode, negative output
 xtopn foldn ib vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.35 as=72.5 ad=72.5 ps=500.58 pd=500.58  $ matched to xtopp
@@ -41,10 +41,11 @@ xccp outp cm_sense sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 150 fF, large again
 xccn outn cm_sense sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ matched to xccp
 
 * switched reference capacitors
+* vbn is the CMFB reference: the sinks carry the cascode current with their gates at vbn.
 xcsp csp_top csp_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 100 fF, refreshes xccp each cycle
 xcsn csn_top csn_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matched to xcsp
-* The switches are single small devices, so their charge injection onto the 100 fF
-* plates stays below 1 fC, and none draws current from vdd during power-down.
+* The switches are small single devices, so their charge injection onto the 100 fF
+* plates stays near 1 fC, and none draws current from vdd during power-down.
 xs1p csp_top cm_ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ small, charges 100 fF in a few ns
 xs2p csp_bot cm_ph1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ matched to xs1p so their injections cancel
 xs3p csp_top cm_ph2 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ nfet half of the output switch
@@ -68,11 +69,11 @@ xr2 outn rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8
 xr3 cm_sense rst vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ drives only the sense capacitors
 
 * power-down pulls
-xoffpb ib pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, only holds the idle gate
-xoffpc vbpc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, only holds the idle gate
-xoffnb vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, only holds the idle gate
-xoffnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, only holds the idle gate
-xoffcm cm_gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, only holds the idle gate
+xoffpb ib pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, holds an idle gate
+xoffpc vbpc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, holds an idle gate
+xoffnb vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, holds an idle gate
+xoffnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, holds an idle gate
+xoffcm cm_gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, holds an idle gate
 
 * MIM bottom plates
 cbpcc cm_sense vss 9f

@@ -60,7 +60,7 @@ def whole_circuit(run, tm, limit, vdd, count=256):
     span = (t >= release) & (t <= times[count - 1])
     if np.count_nonzero(span) < 2:
         raise ValueError("the conversion spans too few time points")
-    charge = np.trapezoid(run["supply"][span], t[span])
+    charge = -np.trapezoid(run["supply"][span], t[span])
     figures["active_ua"] = charge / (t[span][-1] - t[span][0]) * 1e6
     figures["y1_peak_v"] = float(np.abs(run["y1"][span]).max())
     figures["y2_peak_v"] = float(np.abs(run["y2"][span]).max())

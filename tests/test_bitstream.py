@@ -123,7 +123,7 @@ def synthetic_run(tm, cycles=270):
     rst = np.where(t < 3e-6, VDD, 0.0)
     y1 = 0.1 * np.sin(2 * np.pi * 1e6 * t)
     y2 = 0.3 * np.sin(2 * np.pi * 1e6 * t)
-    supply = np.full_like(t, 300e-6)
+    supply = np.full_like(t, -300e-6)
     run = dict(time=t, bit=bit, strobe=strobe, pd=pd, rst=rst, y1=y1, y2=y2, supply=supply)
     return run, values
 
