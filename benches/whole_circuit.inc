@@ -6,10 +6,11 @@
 .include $ROOT/design/integrator2.spice
 .include $ROOT/design/nenro_core.spice
 
-.options vntol=1e-5 abstol=1e-10 trtol=20
+* The solver's own error control lets a fast logic sequence pass inside one step, so
+* every deck caps the step at 2 ns.
+.options klu bypass=1
 
 xdut vdd 0 in1 in2 pd bit strobe nenro_core
-vdd vdd 0 {vdd}
 
 * resonator outputs through their 1 kOhm source impedance
 vs1 src1 0 sin({vcm_input} {x1} {freq} 0 0 0)
@@ -17,8 +18,6 @@ vs2 src2 0 sin({vcm_input} {x2} {freq} 0 0 {-alpha})
 rs1 src1 in1 1k
 rs2 src2 in2 1k
 
-* enable at 1 us with a 1 ns edge
-vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd pdsrc pd 1k
 
 * outputs load: a flip-flop input and its wire each

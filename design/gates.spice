@@ -61,15 +61,28 @@ x1 r qb q vdd vss nor2
 x2 s q qb vdd vss nor2
 .ends latch
 
-* Rising-edge D flip-flop with asynchronous clear (rb low clears)
-.subckt dff d clk rb q qb vdd vss
-x1 n4 n2 n1 vdd vss nand2
-x2 n1 rb clk n2 vdd vss nand3
-x3 n2 clk n4 n3 vdd vss nand3
-x4 n3 rb d n4 vdd vss nand3
-x5 n2 qb q vdd vss nand2
-x6 q n3 rb qb vdd vss nand3
-.ends dff
+* Set-reset latch with two reset inputs; reset wins
+.subckt latch2 s r1 r2 q qb vdd vss
+x1 r1 r2 qb q vdd vss nor3
+x2 s q qb vdd vss nor2
+.ends latch2
+
+* Symmetric long delay, about 100 ns on both edges; vbp and vbn carry the sequencer's bias current
+.subckt dlys a y yb vbp vbn vdd vss
+* sources matched to the 2/2 diodes
+xps s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpsw n a s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnsw n a t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xns t vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 0.22 pF gives 100 ns at 2 uA for half the supply
+xc n vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* wire load
+cw n vss 3f
+* long first inverter limits crowbar current on the slow ramp
+xn1 y n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp1 y n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+x2 y yb vdd vss inv
+.ends dlys
 
 * Two-way mutual exclusion element with metastability filter
 .subckt mutex r1 r2 g1 g2 vdd vss
@@ -86,11 +99,11 @@ xb3 f2 f2b vdd vss inv
 xb4 f2b g2 vdd vss inv
 .ends mutex
 
-* Short delay, about 3 ns both edges, from an RC on poly and MIM
+* Short delay, about 5 ns both edges, from an RC on poly and MIM
 .subckt dly a y vdd vss
 x1 a m vdd vss inv
-* 40 kOhm: 120 squares of high-resistance poly
-xr m n vss sky130_fd_pr__res_high_po w=0.35 l=42
+* 64 kOhm: 190 squares of high-resistance poly
+xr m n vss sky130_fd_pr__res_high_po w=0.35 l=63
 * 100 fF
 xc n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * wire load

@@ -1,8 +1,8 @@
 * Nenro quantizer
 
 .subckt strongarm inp inn clk op on vdd vss
-* tail; 2 um settles the decision in about 1 ns at the slow corner
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* long tail keeps the peak current near 40 uA
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * input pair, wide and longer than minimum for offset
 xin1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xin2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -16,10 +16,22 @@ xp7 on clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd
 xp8 op clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp9 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xp10 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* 0.2 pF on each output stretches regeneration to a few ns, which the 2 ns simulation step
+* resolves; a faster latch is decided by the solver's start point, not by the input
+xcop op vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcon on vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * wire load
 cwop op vss 2f
 cwon on vss 2f
 .ends strongarm
+
+* Output detector with a low threshold, so both outputs' common fall is not read as a decision
+.subckt lowinv a y vdd vss
+* strong nfet against a weak long pfet puts the threshold near 0.5 V
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+cw y vss 1f
+.ends lowinv
 
 .subckt quantizer y1p y1n y2p y2n vcm dec rst bit strobe vdd vss
 
@@ -63,16 +75,16 @@ xsh2 b2p b2n share vdd vss tgate
 xsa sp sn clk op on vdd vss strongarm
 
 * output latch, cleared to d = -1 in reset
-xrstb rst rstb vdd vss inv
-xq op qb q vdd vss nand2
-xqb on q rstb qb vdd vss nand3
+xopl op opfell vdd vss lowinv
+xonl on onfell vdd vss lowinv
+xlatch opfell onfell rst q qb vdd vss latch2
 xbit q bit vdd vss drv
 
-* strobe rises two delays after the decision and falls with the comparator's reset
-xdone op on done vdd vss nand2
-xdd1 done dd1 vdd vss dly
-xdd2 dd1 dd2 vdd vss dly
-xstbn done dd2 stbn vdd vss nand2
+* strobe rises one delay after the decision and falls with the comparator's reset
+xdonen opfell onfell donen vdd vss nor2
+xdone donen done vdd vss inv
+xdd done dd vdd vss dly
+xstbn done dd stbn vdd vss nand2
 xstbi stbn stbi vdd vss inv
 xstb stbi strobe vdd vss drv
 

@@ -13,19 +13,7 @@ COLUMNS = ("time", "bit", "strobe", "pd", "rst", "y1", "y2", "supply")
 
 def read_run(path):
     """Read the table that a whole-circuit deck writes with wrdata."""
-    if not os.path.isfile(path):
-        raise ValueError(f"{path} is missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-    if len(header) != len(COLUMNS):
-        raise ValueError(f"{path} has {len(header)} columns, expected {len(COLUMNS)}")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path} holds a line that is not numbers: {error}") from None
-    if table.shape[1] != len(COLUMNS) or table.shape[0] < 2:
-        raise ValueError(f"{path} holds no usable rows")
-    return {name: table[:, i] for i, name in enumerate(COLUMNS)}
+    return read_table(path, COLUMNS)
 
 
 def whole_circuit(run, tm, limit, vdd, count=256):
@@ -70,27 +58,97 @@ def whole_circuit(run, tm, limit, vdd, count=256):
     return figures
 
 
+def count_strobes(t, strobe, vdd, after):
+    """Rising strobes after a given time."""
+    times = bitstream.crossings(t, strobe, vdd / 2, rising=True)
+    return int(np.count_nonzero(times > after))
+
+
+def sequence_errors(t, xf1, xf2, strobe, vdd):
+    """Decisions that did not follow exactly one transfer of each channel.
+
+    The interval of decision k runs from the previous rising strobe to this
+    one; the first interval starts at the first transfer.
+    """
+    threshold = vdd / 2
+    strobes = bitstream.crossings(t, strobe, threshold, rising=True)
+    starts1 = bitstream.crossings(t, xf1, threshold, rising=True)
+    starts2 = bitstream.crossings(t, xf2, threshold, rising=True)
+    if strobes.size == 0:
+        raise ValueError("no decision was made")
+    edges = np.concatenate([[min(starts1.min(initial=t[0]), starts2.min(initial=t[0])) - 1e-12], strobes])
+    count1 = np.histogram(starts1, bins=edges)[0]
+    count2 = np.histogram(starts2, bins=edges)[0]
+    return int(np.count_nonzero((count1 != 1) | (count2 != 1))), int(strobes.size)
+
+
+def read_table(path, columns):
+    """Read a wrdata table with a header of the given number of columns."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path} is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+    if len(header) != len(columns):
+        raise ValueError(f"{path} has {len(header)} columns, expected {len(columns)}")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path} holds a line that is not numbers: {error}") from None
+    if table.shape[1] != len(columns) or table.shape[0] < 2:
+        raise ValueError(f"{path} holds no usable rows")
+    return {name: table[:, i] for i, name in enumerate(columns)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tm", type=float, required=True, help="the input's true TM")
-    parser.add_argument("--limit", type=float, required=True, help="bound on a passing window")
-    parser.add_argument("--data", default=None, help="table written by the deck")
+    commands = parser.add_subparsers(dest="command", required=True)
+    convert = commands.add_parser("convert", help="conversion figures of a whole-circuit run")
+    convert.add_argument("--tm", type=float, required=True, help="the input's true TM")
+    convert.add_argument("--limit", type=float, required=True, help="bound on a passing window")
+    strobes = commands.add_parser("strobes", help="strobes after a time")
+    strobes.add_argument("--after", type=float, required=True, help="seconds")
+    sequence = commands.add_parser("sequence", help="transfers per decision")
+    sequence.add_argument("--runs", type=int, required=True, help="number of tables seq_K.txt")
+    sequence.add_argument("--least", type=int, required=True,
+                          help="decisions a run must reach; each one short counts as a bad cycle")
+    for command in (convert, strobes, sequence):
+        command.add_argument("--data", default=None, help="table written by the deck")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = args.data or os.path.join(folder, "whole.txt")
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
         print("error: SIGNOFF_VDD is not set", file=sys.stderr)
         return 2
-    print(f"reading {path}", file=sys.stderr)
+    vdd = float(vdd)
     try:
-        figures = whole_circuit(read_run(path), args.tm, args.limit, float(vdd))
+        if args.command == "convert":
+            path = args.data or os.path.join(folder, "whole.txt")
+            print(f"reading {path}", file=sys.stderr)
+            figures = whole_circuit(read_run(path), args.tm, args.limit, vdd)
+            if "first_window_us" not in figures:
+                print("no 256-decision window passes, so first_window_us has no value", file=sys.stderr)
+        elif args.command == "strobes":
+            path = args.data or os.path.join(folder, "power_on.txt")
+            print(f"reading {path}", file=sys.stderr)
+            run = read_table(path, ("time", "strobe"))
+            figures = {"strobes": float(count_strobes(run["time"], run["strobe"], vdd, args.after))}
+        else:
+            bad = decisions = 0
+            for k in range(args.runs):
+                path = os.path.join(args.data or folder, f"seq_{k}.txt")
+                print(f"reading {path}", file=sys.stderr)
+                run = read_table(path, ("time", "xf1", "xf2", "strobe"))
+                errors, count = sequence_errors(run["time"], run["xf1"], run["xf2"], run["strobe"], vdd)
+                short = max(0, args.least - count)
+                print(f"run {k}: {count} decisions, {errors} without one transfer per channel,"
+                      f" {short} short of {args.least}", file=sys.stderr)
+                bad += errors + short
+                decisions += count
+            figures = {"bad_cycles": float(bad), "decisions": float(decisions)}
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if "first_window_us" not in figures:
-        print("no 256-decision window passes, so first_window_us has no value", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

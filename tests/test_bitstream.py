@@ -163,6 +163,40 @@ def test_read_run_missing_and_garbled(tmp_path):
 def test_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert figures.main(["--tm", "0.57", "--limit", "0.02"]) != 0
+    assert figures.main(["convert", "--tm", "0.57", "--limit", "0.02"]) != 0
+    assert figures.main(["strobes", "--after", "1e-6"]) != 0
+    assert figures.main(["sequence", "--runs", "1", "--least", "1"]) != 0
     monkeypatch.delenv("SIGNOFF_VDD")
-    assert figures.main(["--tm", "0.57", "--limit", "0.02"]) != 0
+    assert figures.main(["convert", "--tm", "0.57", "--limit", "0.02"]) != 0
+
+
+def test_count_strobes_after():
+    t, bit, strobe = strobe_run(np.ones(6, dtype=int))
+    assert figures.count_strobes(t, strobe, VDD, after=0.0) == 6
+    assert figures.count_strobes(t, strobe, VDD, after=4.5e-6) == 3
+
+
+def pulses(t, starts, width):
+    v = np.zeros_like(t)
+    for start in starts:
+        v[(t >= start) & (t < start + width)] = VDD
+    return v
+
+
+def test_sequence_errors_known_answer():
+    t = np.arange(0.0, 6e-6, 1e-9)
+    strobe = pulses(t, [1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6], 15e-9)
+    xf1 = pulses(t, [1.1e-6, 2.1e-6, 3.1e-6, 3.3e-6, 4.1e-6], 80e-9)
+    xf2 = pulses(t, [1.2e-6, 2.2e-6, 3.2e-6], 80e-9)
+    errors, count = figures.sequence_errors(t, xf1, xf2, strobe, VDD)
+    # the third decision follows two channel-1 transfers, the fourth none of channel 2
+    assert (errors, count) == (2, 4)
+    errors, count = figures.sequence_errors(t, xf2, xf1, strobe, VDD)
+    assert (errors, count) == (2, 4)
+
+
+def test_sequence_without_decision_fails():
+    t = np.arange(0.0, 2e-6, 1e-9)
+    flat = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        figures.sequence_errors(t, flat, flat, flat, VDD)

@@ -1,0 +1,111 @@
+Design failures
+===============
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix
+that is now in the design. Figures are from schematic simulations at the corner named.
+
+Sequencer and simulation
+------------------------
+
+Edge pulses lost between time points
+   The first sequencer caught comparator edges with pulses a few nanoseconds wide, made by an
+   RC delay and a gate. With the default step control ngspice took 20 ns steps across a
+   switching gate, so the pulse was never seen and peaks were taken at the wrong edge. The
+   error control is relative to each capacitor's current, so a fast edge on a node of a few
+   femtofarads never forces a short step. Fix: every whole-circuit deck caps the step at
+   2 ns, the sequencer uses level-set latches instead of edge pulses, and every internal
+   pulse lasts at least two delays of about 5 ns.
+
+Done latch lost its set pulse
+   The transfer timer set the done latch, and the done latch ended the grant, which ended the
+   transfer, which reset the timer. The loop closed in under a nanosecond, faster than the
+   latch settled, so a channel sometimes finished a transfer without being marked done and
+   transferred the same pair twice. Fix: the timer runs on the transfer line extended by one
+   delay, so its output outlasts the transfer by about 5 ns.
+
+Chopper toggled twice
+   An edge-triggered flip-flop clocked by the strobe toggled and toggled back when a 2 ns
+   step spanned the strobe edge, because the solver found both states consistent inside the
+   step. Fix: a master latch that follows the inverse state before the strobe and a chopper
+   latch that takes it over one delay into the strobe, so the two are never open together.
+
+Comparator decided by the solver
+   The first StrongARM regenerated in about 100 ps. Inside a 2 ns step the solver settled the
+   latch from its starting point, not from the 40 mV input, and gave wrong decisions.
+   Fix: 0.2 pF on each output stretches regeneration to a few nanoseconds, and low-threshold
+   detectors read the outputs, so their common fall before regeneration is not taken as a
+   decision.
+
+Arm and peak latches raced
+   The peak latch cleared its own arm latch, and inside one step both settled to zero, which
+   loses the peak. Fix: the arm clears on the peak delayed by one delay.
+
+Bottom plates opened with the top plates
+   The bottom-plate line was a gate of the pair latch and its delayed copy, so it fell with
+   the top-plate line. Fix: the bottom-plate line follows only the delayed copy.
+
+Second integrator sampled a stale y1
+   With the second integrator's capacitors taken off y1 during every first-integrator
+   transfer, they reconnected and were opened again by the decision within a few
+   nanoseconds, so the second integrator missed most of the last step of y1. Fix: they stay
+   on y1 through the transfers, open at the decision, and reconnect after their own transfer
+   only while the first integrator is idle.
+
+Blocks
+------
+
+Detector mirrors copied wrong ratios
+   A 2 um pfet mirroring an 8 um one gave 1.5 uA instead of 1 uA, a narrow-width effect, so
+   the tails ran at 7 uA. Fix: mirrors ratio whole units of one width.
+
+Detector decision stage slow and slope-dependent
+   A first decision stage with 4 um pfet loads at 2 uA gave 23 and 30 ns of delay for the two
+   amplitudes, 7.6 ns of skew and a 1 mV threshold. Fix: smaller devices, a third preamplifier
+   stage and a cross-pair ratio below one.
+
+Bias ready rose during the supply ramp
+   The ready timer's input node was undriven at low supply and ready reached 0.81 V at
+   vdd = 0.9 V. Fix: an 8 x 8 um MIM from that node to vdd.
+
+Bias power-down current 1.26 uA at the fast corner
+   Off pfets of length 0.15 um leak strongly at ff and 85 C, and the divider cut pfets fed
+   the vss hold. Fix: every pfet in the bias is at least 0.25 um long; the block now leaks
+   1.5 nA.
+
+Bias references settled off value
+   The first fast-charge scheme shorted divider segments with switches, and the unequal pfet
+   and nfet resistance set vcm 18 mV low, with a kick of up to 1 % when they opened. Fix: a
+   separate low-resistance start-up divider charges the references until ready rises.
+
+Bias node name shared by two nets
+   An internal node of a gate and the start-up divider were both named boost_mid, which held
+   the references at 0.34 V. Fix: renamed.
+
+Bias pfet given a negative pclm by the slow model
+   A single pfet of w = 0.42, l = 20 gets a negative pclm in the ss model card, fatal in a
+   model check. Fix: two l = 10 devices in series.
+
+OTA bench servo found a false operating point
+   The bench's common-mode servo was unbounded and the operating point landed at -23 V.
+   Fix: the servo is bounded.
+
+OTA cascode bias with a zero-current state
+   A cascoded diode on ib made the cascode bias depend on itself. Fix: a plain diode.
+
+OTA top sources 20 % low
+   The pfet mirrors' top sources sat at a much lower drain voltage than the ib diode. Fix:
+   the top sources are 6.25 times the diode.
+
+OTA bias node at 0.54 V at the slow corner
+   The pfet threshold is about 1.0 V at ss and -40 C for L >= 0.35 um. Fix: a 40/0.35 diode,
+   0.615 V.
+
+OTA output common mode 70 mV low at the fast corner
+   8 um transmission gates injected too much charge onto the 100 fF CMFB capacitors. Fix:
+   small single-device switches in the CMFB; the common mode is within 2 mV.
+
+Second integrator hold phase margin 56 degrees
+   Fix: 0.5 pF on each output of the second integrator gives 65 degrees.
+
+OTA gain 58 dB at the fast corner
+   Raising the cascode current to speed up slewing cost gain. Fix: the original current split.
