@@ -121,7 +121,22 @@ let vcm_in2_v = v(b_vcm_in2)[last]
 let vcm_out_v = v(b_vcm_out)[last]
 let vcm_in1_ripple_mv = (in1_max - in1_min)*1e3
 let vcm_in2_ripple_mv = (in2_max - in2_min)*1e3
-print settle_us settle_a_us settle_b_us ready_us ready_a_us ready_b_us ready_ramp_max_v supply_ua
+
+* a bias that has not started has settled at zero, so it is reported as unsettled through the run
+let started = 1
+foreach case a b
+  let started = started * (i(vm{$case}_ota1)[last] gt 5u) * (i(vm{$case}_ota2)[last] gt 2u)
+  let started = started * (i(vm{$case}_det1)[last] gt 2u) * (i(vm{$case}_det2)[last] gt 2u)
+  let started = started * (i(vm{$case}_seq)[last] gt 1u)
+end
+if started
+  print settle_us
+else
+  echo "the bias did not start: a sink carries under half its current"
+  let settle_us = 15
+  print settle_us
+end
+print settle_a_us settle_b_us ready_us ready_a_us ready_b_us ready_ramp_max_v supply_ua
 print ib_ota1_ua ib_ota2_ua ib_det1_ua ib_det2_ua ib_seq_ua
 print vcm_in1_v vcm_in2_v vcm_out_v vcm_in1_ripple_mv vcm_in2_ripple_mv
 .endc

@@ -53,7 +53,7 @@ xld wdone clr rin done doneb vdd vss latch2
 xdrop rb doneb busy_other drop vdd vss nor3
 
 * blanking for one long delay after each capture of a peak and each retrack
-xpdl p pdl pdlb vbp vbn vdd vss dlys
+xpdl p pdl pdlb vbp vbn rin vdd vss dlys
 xbl1 p pdl both_low vdd vss nor2
 xbl2 pb pdlb both_high vdd vss nor2
 xbl both_low both_high blank vdd vss nor2
@@ -116,7 +116,7 @@ xstrd strobe strobed vdd vss dly
 xtake strobe strobed taken vdd vss nand2
 xmset decb strobe chopq mset vdd vss nor3
 xmrst decb strobe chopqb mrst vdd vss nor3
-xlm mset mrst chopm chopmb vdd vss latch
+xlm mset mrst rin chopm chopmb vdd vss latch2
 xsset taken chopmb sset vdd vss nor2
 xsrst taken chopm srst vdd vss nor2
 xls sset srst rin chopq chopqb vdd vss latch2

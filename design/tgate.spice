@@ -3,7 +3,8 @@
 .subckt tgate a b en vdd vss
 * local gate inverter, so every switch takes one control line
 xinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 0.25 um long, so the inverter leaks little when powered down at the fast corner
+xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * lvt nfet carries the low half of the input range; L = 0.35 is its shortest length
 xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan, and a second reading of the plan added two cases. This table
+keeps each finding with its failing case, its severity, the fix taken, and the test or run
+that covers it in this project. A run named here is a bench in ``benches/`` run through
+``signoff``; its figures are from the schematic unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Overlapping transfers strand charge: with channel 2's trough 17 to 80 ns after channel
+       1's transfer starts, the closing pair leaves with part of the new step (TM 0.020 high);
+       the second integrator returning to y1 during a transfer costs 0.013.
+     - serious
+     - A mutex runs one transfer at a time, a transfer waits for the other channel's line to
+       fall plus one delay, and the second integrator reconnects to y1 only while the first
+       is idle.
+     - ``convert_pos`` at alpha = 30 degrees and ``follow`` at alpha = 330 degrees, every corner,
+       in CI. The sweep of alpha in 5 degree steps has not been run.
+   * - 2
+     - Detector threshold errors are first order: 3.3e-3 of TM per mV; 2 mV hysteresis with
+       3 mV offset gave 0.007 to 0.0085 at 500 kHz.
+     - serious
+     - Three preamplifier stages (gain about 1100) ahead of a stage with a cross-pair ratio
+       below one; the threshold referred to the differentiator output is about 0.5 mV.
+     - ``detector``: two detectors at 314 and 86 mV, 0.5 and 1 MHz, every corner; rows
+       ``detector_ratio`` and ``detector_skew``. The skew misses its 1 ns budget and is
+       listed in ``signoff/pending``.
+   * - 3
+     - Integrator1 offset enters TM five times over.
+     - serious
+     - The first integrator's OTA is chopped at every decision.
+     - Open: the mismatch bench and the model are not built yet.
+   * - 4
+     - A window that starts at an arbitrary cycle reaches 0.012 to 0.013.
+     - serious
+     - A conversion counts 256 decisions from the release of the integrators' reset.
+     - ``tests/test_loop.py`` sweeps the loop's difference equation over TM from -0.6 to 0.6
+       in steps of 0.001: at most 0.0067 from reset, 0.0136 from any cycle. The whole-circuit
+       benches print ``tm_error`` from the release and ``worst_window_error``.
+   * - 5
+     - bit changes after the strobe edge that clocks the decimator.
+     - serious
+     - An internal decide sequence fires the StrongARM; the strobe rises one delay after the
+       decision is latched and falls with the comparator's reset.
+     - Whole-circuit benches print ``bit_to_strobe_ns``.
+   * - 6
+     - A missed or extra comparator edge locks the sequencer.
+     - serious
+     - A trough counts only after a peak, a peak only after the comparator was high, a new
+       pair that would wait on an idle channel is dropped, and reset holds while pd is high
+       or the bias is not ready.
+     - ``sequencer``: edges deleted and added at alpha = 30, 90, 180 and 270 degrees; row
+       ``sequencer_faults`` counts decisions that did not follow one transfer per channel.
+   * - 7
+     - CI time was not budgeted.
+     - serious
+     - Every whole-circuit deck caps the step at 2 ns and skips devices whose terminals did
+       not move.
+     - The time of a 10-cycle ``convert_pos`` at each corner and the CI wall time are in the
+       README.
+   * - 8
+     - Channel 2's crossing was described two ways.
+     - moderate
+     - One transfer table: only channel 2's input pair is crossed.
+     - ``int1_transfer``: each channel with d forced to +1 and -1; row ``int1_transfer``
+       (within 1 %).
+   * - 9
+     - TM = +/-0.6 drives the inputs to 0.48 and 1.32 V.
+     - moderate
+     - Switch range 0.47 to 1.33 V.
+     - ``tgate``: on-resistance from 0.47 to 1.33 V at every corner; row ``tgate_ron``. It
+       misses 2 kOhm at the slow corner and is listed in ``signoff/pending``.
+   * - 10
+     - Detector noise was missing from the noise budget.
+     - moderate
+     - Budgeted.
+     - Open: the resolve bench is not built yet.
+   * - 11
+     - Phase margin was planned only in the transfer phase.
+     - moderate
+     - The lowest margin over every switch state is reported.
+     - ``settle`` reports the lowest over hold, both transfers and both chopper states.
+   * - 12
+     - y2 reaches 0.7 V differential with noise.
+     - moderate
+     - The second integrator holds its gain to 0.75 V differential.
+     - Whole-circuit benches print ``y2_peak_v``.
+   * - 13
+     - A shared vcm_in couples the channels: at TM = 0.57 and alpha = 0 each channel's
+       trough capacitors pull 1.6 pC from one reference between peak and trough, so both
+       samples lose the same 15 mV and TM reads 0.593.
+     - serious
+     - Each channel has its own matched reference with its own divider and decoupling, so
+       each channel's ripple scales with its own amplitude and cancels in the ratio.
+     - ``startup`` prints each reference's ripple under its channel's draw (115 and 31 mV,
+       in the ratio of the amplitudes). The whole circuit at alpha = 0 and 180 degrees has not
+       been run.
+   * - 14
+     - No block generates the power-on reset, and reset does not wait for the bias.
+     - serious
+     - The bias raises ready once the supply and references have settled, and the sequencer
+       holds every reset while pd is high or ready is low.
+     - ``power_on``: the supply ramps from zero with pd held low, and row
+       ``power_on_strobes`` requires strobes afterwards.
