@@ -5,7 +5,7 @@ CONFIG := signoff/nenro.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: test unit signoff convert sim pending clean
+.PHONY: test unit signoff convert sim pending clean time-ten
 
 # the test command: unit tests, every sign-off configuration, then what is still open
 test: unit signoff pending
@@ -33,3 +33,11 @@ sim:
 
 clean:
 	rm -rf build
+
+# run time of a ten-cycle Convert at each corner, for the README
+time-ten:
+	@for corner in typical slow fast; do \
+		start=$$(date +%s); \
+		signoff sim benches/timing.toml convert_ten --corner $$corner | head -1; \
+		echo "$$corner: $$(( $$(date +%s) - start )) s"; \
+	done

@@ -102,11 +102,12 @@ xb3 f2 f2b vdd vss inv
 xb4 f2b g2 vdd vss inv
 .ends mutex
 
-* Short delay, about 5 ns both edges, from an RC on poly and MIM
+* Short delay, about 9 ns both edges, from an RC on poly and MIM
 .subckt dly a y vdd vss
 x1 a m vdd vss inv
-* 64 kOhm: 190 squares of high-resistance poly
-xr m n vss sky130_fd_pr__res_high_po w=0.35 l=63
+* 128 kOhm: 380 squares of high-resistance poly; every pulse made from this delay lasts at
+* least two of the 4 ns steps that the whole-circuit benches allow
+xr m n vss sky130_fd_pr__res_high_po w=0.35 l=126
 * 100 fF
 xc n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * wire load

@@ -4,13 +4,15 @@
 .subckt pg_channel c rin vbp vbn g run_d xfz_other busy_other clr bit bitb
 + q done xfz busy tt_pk tb_pk tt_tr tb_tr xf xfp xfn vdd vss
 
-* a peak needs the comparator high first, a trough needs a peak; nothing is taken while blanked
+* a peak needs the comparator high first, a trough needs a peak held for one delay; nothing
+* is taken while blanked
 xcb c cb vdd vss inv
 xsa cb blank seta vdd vss nor2
 xsp armb c blank setp vdd vss nor3
-xsr pb cb blank setr vdd vss nor3
+xpdb pdel pdelb vdd vss inv
+xsr pdelb cb blank setr vdd vss nor3
 * the arm clears one delay after the peak, so the peak capture never races it
-xla seta pd rin arm armb vdd vss latch2
+xla seta pdel rin arm armb vdd vss latch2
 
 * pair latches, cleared while the transfer timer has expired, on a drop and in reset
 xrpn wdone drop rin rpn vdd vss nor3
@@ -19,12 +21,12 @@ xlp setp rp p pb vdd vss latch
 xlr setr rp r rb vdd vss latch
 
 * bottom plates open one delay after the top plates, the transfer one delay later
-xpd p pd vdd vss dly
-xrd r rd vdd vss dly
-xrdd rd rdd vdd vss dly
+xpd p pdel vdd vss dly
+xrd r rdel vdd vss dly
+xrdd rdel rdel2 vdd vss dly
 
 * transfer after the grant, the integrator release and the end of the other channel's transfer
-xxfa g rdd run_d xfa vdd vss nand3
+xxfa g rdel2 run_d xfa vdd vss nand3
 xxf xfa xfz_other xf vdd vss nor2
 xxfb xf xfb vdd vss inv
 xxfpn xfb bitb xfp vdd vss nor2
@@ -37,9 +39,9 @@ xxfz xfzb xfz vdd vss inv
 
 * tracking lines
 xttpk p xfz tt_pk vdd vss nor2
-xtbpk pd xfz tb_pk vdd vss nor2
+xtbpk pdel xfz tb_pk vdd vss nor2
 xtttr r xfz tt_tr vdd vss nor2
-xtbtr rd xfz tb_tr vdd vss nor2
+xtbtr rdel xfz tb_tr vdd vss nor2
 
 * request while a pair is held and the channel has not transferred in this cycle
 xq rb done q vdd vss nor2

@@ -16,10 +16,10 @@ xp7 on clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd
 xp8 op clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp9 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xp10 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* 0.2 pF on each output stretches regeneration to a few ns, which the 2 ns simulation step
-* resolves; a faster latch is decided by the solver's start point, not by the input
-xcop op vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcon on vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.5 pF on each output stretches regeneration over several 4 ns simulation steps; a faster
+* latch is decided by the solver's start point, not by the input
+xcop op vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcon on vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * wire load
 cwop op vss 2f
 cwon on vss 2f

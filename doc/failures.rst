@@ -51,6 +51,15 @@ Second integrator sampled a stale y1
    on y1 through the transfers, open at the decision, and reconnect after their own transfer
    only while the first integrator is idle.
 
+Power-down current 8.2 uA at the fast corner
+   Three causes, found with a separate supply per block. Logic pfets 0.15 um long leak
+   about 45 nA per um with the full supply across them at ff and 85 C. The long delay's ramp
+   node floats to mid-supply when its current sources are off, and its inverter conducts.
+   The chopper's master latch, with no reset, came out of the operating point balanced at
+   0.84 V. Fix: every logic pfet is 0.25 um long, the ramp node is held low in reset, and
+   the master latch clears in reset. The whole circuit now draws 0.10 uA powered down at
+   the fast corner.
+
 Blocks
 ------
 

@@ -107,6 +107,7 @@ def main(argv=None):
     convert.add_argument("--limit", type=float, required=True, help="bound on a passing window")
     strobes = commands.add_parser("strobes", help="strobes after a time")
     strobes.add_argument("--after", type=float, required=True, help="seconds")
+    strobes.add_argument("--table", default="power_on.txt", help="table name in the run folder")
     sequence = commands.add_parser("sequence", help="transfers per decision")
     sequence.add_argument("--runs", type=int, required=True, help="number of tables seq_K.txt")
     sequence.add_argument("--least", type=int, required=True,
@@ -129,7 +130,7 @@ def main(argv=None):
             if "first_window_us" not in figures:
                 print("no 256-decision window passes, so first_window_us has no value", file=sys.stderr)
         elif args.command == "strobes":
-            path = args.data or os.path.join(folder, "power_on.txt")
+            path = args.data or os.path.join(folder, args.table)
             print(f"reading {path}", file=sys.stderr)
             run = read_table(path, ("time", "strobe"))
             figures = {"strobes": float(count_strobes(run["time"], run["strobe"], vdd, args.after))}
