@@ -40,6 +40,13 @@ Arm and peak latches raced
    The peak latch cleared its own arm latch, and inside one step both settled to zero, which
    loses the peak. Fix: the arm clears on the peak delayed by one delay.
 
+Peak and trough taken in one step
+   With a 4 ns step a channel's first pair after reset was a peak and a trough latched at
+   the same time point: the trough latch was set from the peak latch itself, and inside the
+   step the solver left it set. The transfer then carried no signal. Fix: a trough needs the
+   peak held for one delay, and the short delay is about 9 ns, at least two steps, so no
+   latch's set input moves with its own effect inside one step.
+
 Bottom plates opened with the top plates
    The bottom-plate line was a gate of the pair latch and its delayed copy, so it fell with
    the top-plate line. Fix: the bottom-plate line follows only the delayed copy.
