@@ -46,8 +46,8 @@ xtbtr rdel xfz tb_tr vdd vss nor2
 * request while a pair is held and the channel has not transferred in this cycle
 xq rb done q vdd vss nor2
 
-* transfer timer and done latch
-* the timer runs on the extended line, so its output outlasts the transfer by one delay
+* transfer timer and done latch; the timer runs on the extended line, so its output
+* outlasts the transfer by one delay
 xw xfz wdone vbp vdd vss dlyl
 xld wdone clr rin done doneb vdd vss latch2
 
@@ -110,7 +110,6 @@ xbrst runb rst vdd vss drv
 xbothn done1 done2 bothn vdd vss nand2
 xdec bothn xfz1 xfz2 dec vdd vss nor3
 
-
 * chopper toggles on each strobe: a master latch follows the inverse state while the decision
 * runs before the strobe, and the chopper latch takes it over from one delay into the strobe
 xdecb dec decb vdd vss inv
@@ -144,8 +143,8 @@ xws2d4 ws2ddd ws2d4 vdd vss dly
 xws2dddb ws2ddd ws2dddb vdd vss inv
 xclr ws2dddb ws2d4 clr vdd vss nor2
 
-* it stays on y1 through the first integrator's transfers, opens at the decision, and
-* reconnects after its own transfer only while the first integrator is idle
+* second integrator's sampling pair stays on y1 through the first integrator's transfers,
+* opens at the decision, and reconnects after its own transfer only while the first is idle
 xquiet xfz1 xfz2 dec quiet vdd vss nor3
 xfree ws2 ws2d free vdd vss nor2
 xreconn quiet free reconnb vdd vss nand2

@@ -62,8 +62,17 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 
 ## Simulation time
 
+Every whole-circuit deck caps the time step at 4 ns, because ngspice's own step control lets
+a fast logic sequence pass inside one step and a latch then settles to the solver's start
+point. The sequencer's shortest pulse lasts about 9 ns, two steps. A whole-circuit time
+point costs about 10 ms with 1,100 MOSFETs, each with the kit's body-resistance network, so
+a 256-cycle run is far over the plan's 10 minutes on one core.
+
 SIM_TIME
 
 ## Pending
+
+`signoff/pending` lists every row that is not met and every part of the specification that
+is not built yet, with its measured value or its reason; `make test` prints it. In short:
 
 PENDING
