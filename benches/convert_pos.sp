@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save bit strobe pd xdut.rst xdut.y1p xdut.y1n xdut.y2p xdut.y2n vdd#branch
-tran 4n 268u
+tran 2n 278u
 wrdata whole.txt v(bit) v(strobe) v(pd) v(xdut.rst) v(xdut.y1p)-v(xdut.y1n) v(xdut.y2p)-v(xdut.y2n) i(vdd)
 .endc
 .end

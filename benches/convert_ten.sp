@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save strobe
-tran 4n 16u
+tran 2n 16u
 wrdata ten.txt v(strobe)
 .endc
 .end

@@ -61,7 +61,7 @@ set run = 0
 foreach angle 30 90 180 270
   alterparam alpha = $angle
   reset
-  tran 4n 12u
+  tran 2n 12u
   set name = seq_{$run}.txt
   wrdata $name v(xf1) v(xf2) v(strobe)
   let next = $run + 1

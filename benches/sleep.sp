@@ -11,7 +11,7 @@ vpd pdsrc 0 {vdd}
 .control
 set num_threads=1
 save vdd#branch
-tran 4n 10u
+tran 2n 10u
 meas tran supply_a avg i(vdd) from=5u to=10u > /dev/null
 if supply_a > -1
   let supply_ua = -supply_a*1e6

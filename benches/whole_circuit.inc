@@ -7,9 +7,9 @@
 .include $ROOT/design/nenro_core.spice
 
 * The solver's own error control lets a fast logic sequence pass inside one step, so every
-* deck caps the step at 4 ns, under half the shortest pulse of the sequencer. Within that cap,
-* reltol 2e-3 moved y1 by under 5 mV over five cycles against the default.
-.options klu bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-11
+* deck caps the step at 2 ns. A 4 ns cap with reltol 2e-3 ran twice as fast but moved the
+* Convert mean by 0.016 at the typical corner.
+.options klu bypass=1
 
 xdut vdd 0 in1 in2 pd bit strobe nenro_core
 

@@ -36,6 +36,13 @@ Comparator decided by the solver
    detectors read the outputs, so their common fall before regeneration is not taken as a
    decision.
 
+A 4 ns step moved the Convert mean
+   To fit CI, the step cap was raised to 4 ns with reltol 2e-3. Every sampling instant then
+   falls somewhere inside a step, and the error does not average out: the typical Convert
+   mean moved from 0.578 to 0.594 (tm_error 0.024), and the slow corner's run ended one
+   decision short of 256. Fix: back to a 2 ns cap and the default tolerances, and runs of
+   278 us; the Follow bench, which then needs about two hours, is listed as pending.
+
 Arm and peak latches raced
    The peak latch cleared its own arm latch, and inside one step both settled to zero, which
    loses the peak. Fix: the arm clears on the peak delayed by one delay.

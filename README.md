@@ -68,7 +68,18 @@ point. The sequencer's shortest pulse lasts about 9 ns, two steps. A whole-circu
 point costs about 10 ms with 1,100 MOSFETs, each with the kit's body-resistance network, so
 a 256-cycle run is far over the plan's 10 minutes on one core.
 
-SIM_TIME
+| Run | Simulated time | Wall time | Conditions |
+|---|---|---|---|
+| ten-cycle Convert, typical (`make time-ten`) | 16 us | 166 s | 2 ns cap, three other runs on the machine |
+| ten-cycle Convert, slow | 16 us | 127 s | as above |
+| ten-cycle Convert, fast | 16 us | 143 s | as above |
+LONG_RUNS
+
+The plan allows 10 minutes for a 256-cycle run at the slow corner; these runs take five to
+six times as long. What limits them is the 2 ns cap, about 140,000 time points a run, at
+about 25 ms a point for 1,100 MOSFETs. The Follow bench simulates 540 us and needs about two
+hours, more than CI can give one run, so CI stops it after 20 minutes and its row stays
+pending. CI_TIME
 
 ## Pending
 
