@@ -7,8 +7,7 @@
 .include $ROOT/design/nenro_core.spice
 
 * The solver's own error control lets a fast logic sequence pass inside one step, so every
-* deck caps the step at 2 ns. A 4 ns cap with reltol 2e-3 ran twice as fast but moved the
-* Convert mean by 0.016 at the typical corner.
+* deck caps the step at 2 ns.
 .options klu bypass=1
 
 xdut vdd 0 in1 in2 pd bit strobe nenro_core

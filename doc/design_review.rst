@@ -24,8 +24,10 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - A mutex runs one transfer at a time, a transfer waits for the other channel's line to
        fall plus one delay, and the second integrator reconnects to y1 only while the first
        is idle.
-     - ``convert_pos`` at alpha = 30 degrees and ``follow`` at alpha = 330 degrees, every corner,
-       in CI. The sweep of alpha in 5 degree steps has not been run.
+     - ``convert_pos`` at alpha = 30 degrees, every corner, in CI; it runs through and misses
+       by the shift listed in ``signoff/pending``. ``follow`` at alpha = 330 degrees is stopped
+       after 20 minutes in CI and has not been measured. The sweep of alpha in 5 degree steps
+       has not been run.
    * - 2
      - Detector threshold errors are first order: 3.3e-3 of TM per mV; 2 mV hysteresis with
        3 mV offset gave 0.007 to 0.0085 at 500 kHz.
@@ -65,7 +67,7 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - CI time was not budgeted.
      - serious
      - Every whole-circuit deck caps the step at 2 ns and skips devices whose terminals did
-       not move.
+       not move; a 256-cycle run still takes over an hour.
      - The time of a 10-cycle ``convert_pos`` at each corner and the CI wall time are in the
        README.
    * - 8

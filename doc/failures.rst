@@ -36,12 +36,17 @@ Comparator decided by the solver
    detectors read the outputs, so their common fall before regeneration is not taken as a
    decision.
 
-A 4 ns step moved the Convert mean
-   To fit CI, the step cap was raised to 4 ns with reltol 2e-3. Every sampling instant then
-   falls somewhere inside a step, and the error does not average out: the typical Convert
-   mean moved from 0.578 to 0.594 (tm_error 0.024), and the slow corner's run ended one
-   decision short of 256. Fix: back to a 2 ns cap and the default tolerances, and runs of
-   278 us; the Follow bench, which then needs about two hours, is listed as pending.
+Convert mean moved by +0.016, not yet fixed
+   The first whole circuit gave a typical Convert mean of 0.578 (tm_error 0.0081). After the
+   power-down fixes (0.25 um logic pfets, a held ramp node, a cleared master latch), the 9 ns
+   delay, the trough capture on the delayed peak and 0.5 pF on the comparator outputs, the
+   mean is 0.594 (tm_error 0.0238) at the typical and slow corners, with both a 2 ns and a 4 ns
+   step cap, so the shift is in the circuit. Each check is a run of over an hour, and the change
+   responsible is not found yet.
+
+The slow Convert run ended one decision short
+   At the slow corner the integrators leave reset later, and a 268 us run held 255 decisions.
+   Fix: the Convert runs last 278 us.
 
 Arm and peak latches raced
    The peak latch cleared its own arm latch, and inside one step both settled to zero, which
