@@ -78,7 +78,7 @@ and the shortest time from a change of bit to the next rising strobe:
 | convert_pos, slow | 0.0238 | 0.46 V | 0.44 V | 15.3 ns |
 | convert_neg, typical | 0.0628 | 0.46 V | 0.44 V | 10.0 ns |
 
-The Convert mean sits 0.016 to 0.05 beyond TM at every run so far. An earlier state of the
+The Convert mean sits 0.024 to 0.055 beyond TM in every run so far. An earlier state of the
 same circuit, before the power-down, delay and latch-race fixes, gave 0.0081 at the typical
 corner, so one of those changes moved it; which one is not found yet, and the rows are
 listed in `signoff/pending`.
@@ -134,7 +134,7 @@ whole CI is expected to take about 90 minutes, set by the Convert runs.
 `signoff/pending` lists every row that is not met and every part of the specification that
 is not built yet, with its measured value or its reason; `make test` prints it. In short:
 
-- function_typical, convert_pos and convert_neg: the Convert mean is off by 0.016 to 0.05;
+- function_typical, convert_pos and convert_neg: the Convert mean is off by 0.024 to 0.055;
 - follow: not measured in CI, because the run needs about two hours;
 - tgate_ron at the slow corner (14.3 kOhm) and detector_skew (2.1 to 2.6 ns), from the plan's
   block budgets;
