@@ -51,8 +51,8 @@ the 278 us Convert runs of `signoff sim signoff/nenro.toml BENCH --corner C`, ru
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | function_typical, Convert TM = +0.57 tm_error | <= 0.02 | 0.0238, missed | | |
-| convert_pos tm_error | <= 0.02 | 0.0238 (mean 0.594) | 0.0238 | not finished when written |
-| convert_neg tm_error | <= 0.02 | 0.055 (mean -0.625) | not finished when written | not finished when written |
+| convert_pos tm_error | <= 0.02 | 0.0238 (mean 0.594) | 0.0238 | 0.0159 |
+| convert_neg tm_error | <= 0.02 | 0.055 (mean -0.625) | 0.047 | not finished when written |
 | follow tm_error | <= 0.02 | not measured | not measured | not measured |
 | wake, first passing window after enable | <= 15 us | | 10.3 us | |
 | sleep, power-down supply current | <= 1 uA | | | 0.10 uA |
@@ -76,9 +76,11 @@ and the shortest time from a change of bit to the next rising strobe:
 |---|---|---|---|---|
 | convert_pos, typical | 0.0238 | 0.49 V | 0.47 V | 10.0 ns |
 | convert_pos, slow | 0.0238 | 0.46 V | 0.44 V | 15.3 ns |
+| convert_pos, fast | 0.0159 | 0.56 V | 0.53 V | 7.9 ns |
 | convert_neg, typical | 0.0628 | 0.46 V | 0.44 V | 10.0 ns |
+| convert_neg, slow | 0.055 | 0.42 V | 0.47 V | 15.2 ns |
 
-The Convert mean sits 0.024 to 0.055 beyond TM in every run so far. An earlier state of the
+The Convert mean sits 0.016 to 0.055 beyond TM in every run so far. An earlier state of the
 same circuit, before the power-down, delay and latch-race fixes, gave 0.0081 at the typical
 corner, so one of those changes moved it; which one is not found yet, and the rows are
 listed in `signoff/pending`.
@@ -134,7 +136,7 @@ whole CI is expected to take about 90 minutes, set by the Convert runs.
 `signoff/pending` lists every row that is not met and every part of the specification that
 is not built yet, with its measured value or its reason; `make test` prints it. In short:
 
-- function_typical, convert_pos and convert_neg: the Convert mean is off by 0.024 to 0.055;
+- function_typical, convert_pos and convert_neg: the Convert mean is off by 0.016 to 0.055;
 - follow: not measured in CI, because the run needs about two hours;
 - tgate_ron at the slow corner (14.3 kOhm) and detector_skew (2.1 to 2.6 ns), from the plan's
   block budgets;
