@@ -52,7 +52,7 @@ the 278 us Convert runs of `signoff sim signoff/nenro.toml BENCH --corner C`, ru
 |---|---|---|---|---|
 | function_typical, Convert TM = +0.57 tm_error | <= 0.02 | 0.0238, missed | | |
 | convert_pos tm_error | <= 0.02 | 0.0238 (mean 0.594) | 0.0238 | 0.0159 |
-| convert_neg tm_error | <= 0.02 | 0.055 (mean -0.625) | 0.047 | not finished when written |
+| convert_neg tm_error | <= 0.02 | 0.055 (mean -0.625) | 0.047 | 0.039 |
 | follow tm_error | <= 0.02 | not measured | not measured | not measured |
 | wake, first passing window after enable | <= 15 us | | 10.3 us | |
 | sleep, power-down supply current | <= 1 uA | | | 0.10 uA |
