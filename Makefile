@@ -38,6 +38,6 @@ clean:
 time-ten:
 	@for corner in typical slow fast; do \
 		start=$$(date +%s); \
-		signoff sim benches/timing.toml convert_ten --corner $$corner | head -1; \
+		signoff sim $(CONFIG) convert_ten --corner $$corner | head -1; \
 		echo "$$corner: $$(( $$(date +%s) - start )) s"; \
 	done
