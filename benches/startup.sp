@@ -4,14 +4,14 @@
 vsupa a_vdd 0 pwl(0 0 2u {vdd})
 vloada a_vload 0 pwl(0 0 2u {vdd})
 vpda a_pd 0 0
-xa a_vdd 0 a_pd a_vcm_in1 a_vcm_in2 a_vcm_out a_ib_ota1 a_ib_ota2 a_ib_det1 a_ib_det2 a_ib_seq a_ready bias
+xa a_vdd 0 a_pd a_vcm_in1 a_vcm_in2 a_vcm_out a_vref1 a_vref2 a_ib_ota1 a_ib_ota2 a_ib_det1 a_ib_det2 a_ib_seq a_ready bias
 
 * case b: steady supply, pd released at 1 us
 vsupb b_vdd 0 {vdd}
 vloadb b_vload 0 {vdd}
 vpdb b_pd_source 0 pulse({vdd} 0 1u 10n 10n 1 2)
 rpdb b_pd_source b_pd 1k
-xb b_vdd 0 b_pd b_vcm_in1 b_vcm_in2 b_vcm_out b_ib_ota1 b_ib_ota2 b_ib_det1 b_ib_det2 b_ib_seq b_ready bias
+xb b_vdd 0 b_pd b_vcm_in1 b_vcm_in2 b_vcm_out b_vref1 b_vref2 b_ib_ota1 b_ib_ota2 b_ib_det1 b_ib_det2 b_ib_seq b_ready bias
 
 * sink loads, diode pfets as in the consumers
 xla_ota1 a_ld_ota1 a_ld_ota1 a_vload a_vload sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -54,12 +54,19 @@ vdrb2 b_drive2 0 pulse(0.815 0.985 10u 5n 5n 495n 1u)
 xoa a_vcm_out 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xob b_vcm_out 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
+* detector reference loads, the preamplifier gate and the differentiator capacitor
+xra1 a_vref1 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xra2 a_vref2 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xrb1 b_vref1 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xrb2 b_vref2 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
 * Gear integration, because the trapezoidal rule rings on the sink currents point to point.
 .option method=gear
 
 .control
 set num_threads=1
-save a_vcm_in1 a_vcm_in2 a_vcm_out a_ready b_vcm_in1 b_vcm_in2 b_vcm_out b_ready
+save a_vcm_in1 a_vcm_in2 a_vcm_out a_vref1 a_vref2 a_ready
+save b_vcm_in1 b_vcm_in2 b_vcm_out b_vref1 b_vref2 b_ready
 save i(vma_ota1) i(vma_ota2) i(vma_det1) i(vma_det2) i(vma_seq)
 save i(vmb_ota1) i(vmb_ota2) i(vmb_det1) i(vmb_det2) i(vmb_seq) i(vsupb)
 tran 5n 16u 0 10n
@@ -76,7 +83,7 @@ let start[1] = 1u
 let index = 0
 foreach case a b
   let latest = 0
-  foreach sig vcm_in1 vcm_in2 vcm_out
+  foreach sig vcm_in1 vcm_in2 vcm_out vref1 vref2
     let final = v({$case}_{$sig})[last]
     let outside = (abs(v({$case}_{$sig}) - final) gt 0.01*abs(final)) * window
     let latest = max(latest, vecmax(outside*time))
@@ -119,6 +126,8 @@ let ib_seq_ua = i(vmb_seq)[last]*1e6
 let vcm_in1_v = v(b_vcm_in1)[last]
 let vcm_in2_v = v(b_vcm_in2)[last]
 let vcm_out_v = v(b_vcm_out)[last]
+let vref1_v = v(b_vref1)[last]
+let vref2_v = v(b_vref2)[last]
 let vcm_in1_ripple_mv = (in1_max - in1_min)*1e3
 let vcm_in2_ripple_mv = (in2_max - in2_min)*1e3
 
@@ -138,6 +147,6 @@ else
 end
 print settle_a_us settle_b_us ready_us ready_a_us ready_b_us ready_ramp_max_v supply_ua
 print ib_ota1_ua ib_ota2_ua ib_det1_ua ib_det2_ua ib_seq_ua
-print vcm_in1_v vcm_in2_v vcm_out_v vcm_in1_ripple_mv vcm_in2_ripple_mv
+print vcm_in1_v vcm_in2_v vcm_out_v vref1_v vref2_v vcm_in1_ripple_mv vcm_in2_ripple_mv
 .endc
 .end

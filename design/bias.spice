@@ -1,6 +1,6 @@
 * Bias, references and ready
 
-.subckt bias vdd vss pd vcm_in1 vcm_in2 vcm_out ib_ota1 ib_ota2 ib_det1 ib_det2 ib_seq ready
+.subckt bias vdd vss pd vcm_in1 vcm_in2 vcm_out vref1 vref2 ib_ota1 ib_ota2 ib_det1 ib_det2 ib_seq ready
 
 * Every pfet here has l=0.25 or more, because at l=0.15 an off pfet leaks 48 nA/um at ff and 85 C.
 
@@ -175,11 +175,42 @@ xoutcna vcm_out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xoutcnb vcm_out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xoutcnc vcm_out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
+* detector references vref1 and vref2
+* One per detector and nothing else on it, so neither channel's differentiator current reaches
+* the other detector. 2 x 192 kOhm and 8 pF; its own detector's current moves it only in
+* proportion to that channel's amplitude, which shifts both channels' sample phase alike.
+xr1cutp r1_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xr1cutn r1_bottom pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xr1rtop r1_top vref1 vss sky130_fd_pr__res_high_po w=1 l=589.0
+xr1rbottom vref1 r1_bottom vss sky130_fd_pr__res_high_po w=1 l=589.0
+xr1boostn vref1 boost boost_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xr1boostp vref1 boostb boost_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xr1hold vref1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xr1cpa vref1 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xr1cpb vref1 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xr1cna vref1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xr1cnb vref1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* identical to vref1
+xr2cutp r2_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xr2cutn r2_bottom pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xr2rtop r2_top vref2 vss sky130_fd_pr__res_high_po w=1 l=589.0
+xr2rbottom vref2 r2_bottom vss sky130_fd_pr__res_high_po w=1 l=589.0
+xr2boostn vref2 boost boost_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xr2boostp vref2 boostb boost_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xr2hold vref2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xr2cpa vref2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xr2cpb vref2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xr2cna vref2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xr2cnb vref2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
 * MIM bottom plates, 3 % of each MIM
-* Only the upper decoupling halves (3 x 2.0 pF) have their bottom plate off vss (on vdd).
+* Only the upper decoupling halves have their bottom plate off vss (on vdd).
 cbpin1 vdd vss 180f
 cbpin2 vdd vss 180f
 cbpout vdd vss 180f
+cbpref1 vdd vss 120f
+cbpref2 vdd vss 120f
 cbpwait vdd vss 4f
 
 * wire load
@@ -202,6 +233,8 @@ cwready ready vss 10f
 cwin1 vcm_in1 vss 10f
 cwin2 vcm_in2 vss 10f
 cwout vcm_out vss 10f
+cwref1 vref1 vss 10f
+cwref2 vref2 vss 10f
 cwota1 ib_ota1 vss 10f
 cwota2 ib_ota2 vss 10f
 cwdet1 ib_det1 vss 10f

@@ -3,11 +3,11 @@
 .subckt nenro_core vdd vss in1 in2 pd bit strobe
 
 * references and bias currents
-xbias vdd vss pd vcm_in1 vcm_in2 vcm_out ib_ota1 ib_ota2 ib_det1 ib_det2 ib_seq ready bias
+xbias vdd vss pd vcm_in1 vcm_in2 vcm_out vref1 vref2 ib_ota1 ib_ota2 ib_det1 ib_det2 ib_seq ready bias
 
 * peak-instant detectors
-xdet1 vdd vss in1 c1 ib_det1 vcm_out pd peak_detector
-xdet2 vdd vss in2 c2 ib_det2 vcm_out pd peak_detector
+xdet1 vdd vss in1 c1 ib_det1 vref1 pd peak_detector
+xdet2 vdd vss in2 c2 ib_det2 vref2 pd peak_detector
 
 * sequencer
 xseq c1 c2 pd ready ib_seq bit strobe
