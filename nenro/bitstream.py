@@ -3,7 +3,8 @@
 import numpy as np
 
 
-def _check_waveform(t, *signals):
+def check_waveform(t, *signals):
+    """Arrays of equal length with finite values and time that never runs back."""
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 2:
         raise ValueError("a waveform needs at least two time points")
@@ -22,7 +23,7 @@ def _check_waveform(t, *signals):
 
 def crossings(t, v, threshold, rising=True):
     """Interpolated times at which v crosses threshold in one direction."""
-    t, v = _check_waveform(t, v)
+    t, v = check_waveform(t, v)
     above = v > threshold
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -35,7 +36,7 @@ def crossings(t, v, threshold, rising=True):
 
 def decisions(t, bit, strobe, threshold):
     """Times of the rising strobes and the +/-1 decision that bit holds at each."""
-    t, bit, strobe = _check_waveform(t, bit, strobe)
+    t, bit, strobe = check_waveform(t, bit, strobe)
     times = crossings(t, strobe, threshold, rising=True)
     level = np.interp(times, t, bit)
     return times, np.where(level > threshold, 1.0, -1.0)
@@ -75,7 +76,7 @@ def first_passing_window(starts, values, tm, limit, count=256):
 
 def bit_to_strobe(t, bit, strobe, threshold):
     """Shortest time from a change of bit to the next rising strobe."""
-    t, bit, strobe = _check_waveform(t, bit, strobe)
+    t, bit, strobe = check_waveform(t, bit, strobe)
     changes = np.sort(np.concatenate([
         crossings(t, bit, threshold, rising=True),
         crossings(t, bit, threshold, rising=False),
@@ -88,3 +89,23 @@ def bit_to_strobe(t, bit, strobe, threshold):
     if not np.any(valid):
         raise ValueError("no strobe follows a change of bit")
     return float(np.min(strobes[following[valid]] - changes[valid]))
+
+
+def decision_index(times, begin, strobes):
+    """Index k of the decision interval that holds each time, or -1 outside.
+
+    Interval k runs from strobe k - 1 (from begin for the first) to strobe k.
+    """
+    times = np.asarray(times, dtype=float)
+    strobes = np.asarray(strobes, dtype=float)
+    if strobes.size and (strobes[0] <= begin or np.any(np.diff(strobes) <= 0)):
+        raise ValueError("the decisions must follow begin in increasing order")
+    edges = np.concatenate([[begin], strobes])
+    index = np.searchsorted(edges, times, side="left") - 1
+    return np.where((index >= 0) & (index < strobes.size), index, -1)
+
+
+def interval_counts(times, begin, strobes):
+    """Number of the given times in each decision interval."""
+    index = decision_index(times, begin, strobes)
+    return np.bincount(index[index >= 0], minlength=len(strobes))

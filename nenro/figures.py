@@ -6,18 +6,20 @@ import sys
 
 import numpy as np
 
-from nenro import bitstream
+from nenro import bitstream, sampling
 
-COLUMNS = ("time", "bit", "strobe", "pd", "rst", "y1", "y2", "supply")
+COLUMNS = ("time", "bit", "strobe", "pd", "rst", "y1", "y2", "supply", "src1", "src2",
+           "xf1", "xf2", "tt_pk1", "tt_tr1", "tt_pk2", "tt_tr2",
+           "cin_pk1", "cin_tr1", "cfb_pk1", "cfb_tr1", "cin_pk2", "cin_tr2", "cfb_pk2", "cfb_tr2")
 
 
 def read_run(path):
     """Read the table that a whole-circuit deck writes with wrdata."""
-    return read_table(path, COLUMNS)
+    return read_table(path, COLUMNS, named=True)
 
 
 def whole_circuit(run, tm, limit, vdd, count=256):
-    """Conversion figures from enable, reset release and the bitstream."""
+    """Conversion figures from enable, reset release, the bitstream and the sampled values."""
     t = run["time"]
     threshold = vdd / 2
     enables = bitstream.crossings(t, run["pd"], threshold, rising=False)
@@ -55,6 +57,18 @@ def whole_circuit(run, tm, limit, vdd, count=256):
     window = t <= times[count - 1]
     figures["bit_to_strobe_ns"] = bitstream.bit_to_strobe(
         t[window], run["bit"][window], run["strobe"][window], threshold) * 1e9
+
+    # split the error at its source
+    errors, _ = sequence_errors(t, run["xf1"], run["xf2"], run["strobe"], vdd, begin=release, count=count)
+    figures["transfers_per_decision"] = float(errors)
+    source = sampling.conversion_figures(run, release, times[:count], threshold)
+    figures["sampled_tm"] = source["sampled_tm"]
+    figures["sampled_tm_error"] = abs(source["sampled_tm"] - tm)
+    figures["replayed_mean"] = float(source["replayed"].mean())
+    figures["transfer_tm_error"] = abs(figures["mean"] - figures["replayed_mean"])
+    figures["sample_lag1_ns"] = source["lag1"] * 1e9
+    figures["sample_lag2_ns"] = source["lag2"] * 1e9
+    figures["sample_skew_ns"] = source["skew"] * 1e9
     return figures
 
 
@@ -64,38 +78,56 @@ def count_strobes(t, strobe, vdd, after):
     return int(np.count_nonzero(times > after))
 
 
-def sequence_errors(t, xf1, xf2, strobe, vdd):
+def sequence_errors(t, xf1, xf2, strobe, vdd, begin=None, count=None):
     """Decisions that did not follow exactly one transfer of each channel.
 
     The interval of decision k runs from the previous rising strobe to this
-    one; the first interval starts at the first transfer.
+    one. The first interval starts at begin, or at the start of the record
+    when begin is None. With count, only the first count decisions after
+    begin are judged, and fewer than count is an error.
     """
     threshold = vdd / 2
     strobes = bitstream.crossings(t, strobe, threshold, rising=True)
     starts1 = bitstream.crossings(t, xf1, threshold, rising=True)
     starts2 = bitstream.crossings(t, xf2, threshold, rising=True)
+    if begin is None:
+        begin = t[0] - 1e-12
+    strobes = strobes[strobes > begin]
+    if count is not None:
+        if strobes.size < count:
+            raise ValueError(f"only {strobes.size} decisions after {begin:.4g} s, {count} needed")
+        strobes = strobes[:count]
     if strobes.size == 0:
         raise ValueError("no decision was made")
-    edges = np.concatenate([[min(starts1.min(initial=t[0]), starts2.min(initial=t[0])) - 1e-12], strobes])
-    count1 = np.histogram(starts1, bins=edges)[0]
-    count2 = np.histogram(starts2, bins=edges)[0]
+    count1 = bitstream.interval_counts(starts1, begin, strobes)
+    count2 = bitstream.interval_counts(starts2, begin, strobes)
     return int(np.count_nonzero((count1 != 1) | (count2 != 1))), int(strobes.size)
 
 
-def read_table(path, columns):
-    """Read a wrdata table with a header of the given number of columns."""
+def read_table(path, columns, named=False):
+    """Read a wrdata table with a header of the given columns.
+
+    With named, the header must spell the column names in order; otherwise
+    only their number is checked, for decks that write v(...) names.
+    """
     if not os.path.isfile(path):
         raise ValueError(f"{path} is missing")
     with open(path) as handle:
         header = handle.readline().split()
     if len(header) != len(columns):
         raise ValueError(f"{path} has {len(header)} columns, expected {len(columns)}")
+    if named and tuple(header) != tuple(columns):
+        wrong = next(k for k, (got, want) in enumerate(zip(header, columns)) if got != want)
+        raise ValueError(f"{path} column {wrong + 1} is {header[wrong]}, expected {columns[wrong]}")
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path} holds a line that is not numbers: {error}") from None
     if table.shape[1] != len(columns) or table.shape[0] < 2:
         raise ValueError(f"{path} holds no usable rows")
+    if not np.all(np.isfinite(table)):
+        row = int(np.nonzero(~np.all(np.isfinite(table), axis=1))[0][0])
+        raise ValueError(f"{path} holds a value that is not finite in data row {row + 1}")
     return {name: table[:, i] for i, name in enumerate(columns)}
 
 

@@ -27,6 +27,28 @@ def modulate(tm, cycles, y1=0.0, y2=0.0):
     return decisions
 
 
+def replay(u_in, u_fb, d=-1.0):
+    """Decisions of the ideal loop fed with per-cycle input and feedback charges.
+
+    Unlike modulate, each cycle first transfers with the previous decision
+    (d, the quantizer's reset value, for the first) and then decides, which is
+    the circuit's order from the release of the reset.
+    """
+    u_in = np.asarray(u_in, dtype=float)
+    u_fb = np.asarray(u_fb, dtype=float)
+    if u_in.ndim != 1 or u_in.shape != u_fb.shape or u_in.size < 1:
+        raise ValueError("input and feedback need one value each per cycle")
+    if not (np.all(np.isfinite(u_in)) and np.all(np.isfinite(u_fb))):
+        raise ValueError("a charge is not finite")
+    y1 = y2 = 0.0
+    decisions = np.empty(u_in.size)
+    for n in range(u_in.size):
+        y1, y2 = y1 + B1 * (u_in[n] - d * u_fb[n]), y2 + B2 * y1
+        d = 1.0 if A2 * y1 + A3 * y2 >= 0.0 else -1.0
+        decisions[n] = d
+    return decisions
+
+
 def window_errors(decisions, tm, count=256):
     """|mean - tm| of every window of count consecutive decisions."""
     decisions = np.asarray(decisions, dtype=float)

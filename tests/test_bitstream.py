@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from nenro import bitstream, figures, loop
+from test_sampling import whole_run
 
 VDD = 1.8
 
@@ -118,14 +119,7 @@ def test_too_few_decisions_fail():
 def synthetic_run(tm, cycles=270):
     """A whole-circuit table with enable at 1 us and release at 3 us."""
     values = loop.modulate(tm, cycles)
-    t, bit, strobe = strobe_run((values > 0).astype(int), first=3.5e-6, step=2e-9)
-    pd = np.where(t < 1e-6, VDD, 0.0)
-    rst = np.where(t < 3e-6, VDD, 0.0)
-    y1 = 0.1 * np.sin(2 * np.pi * 1e6 * t)
-    y2 = 0.3 * np.sin(2 * np.pi * 1e6 * t)
-    supply = np.full_like(t, -300e-6)
-    run = dict(time=t, bit=bit, strobe=strobe, pd=pd, rst=rst, y1=y1, y2=y2, supply=supply)
-    return run, values
+    return whole_run(values), values
 
 
 def test_whole_circuit_known_answer():
@@ -152,7 +146,9 @@ def test_read_run_missing_and_garbled(tmp_path):
     with pytest.raises(ValueError):
         figures.read_run(str(tmp_path / "absent.txt"))
     path = tmp_path / "whole.txt"
-    path.write_text(" ".join(figures.COLUMNS) + "\n1 2 3 4 5 6 7 8\n2 3 x 5 6 7 8 9\n")
+    numbers = " ".join(str(k) for k in range(len(figures.COLUMNS)))
+    garbled = numbers.replace(" 5 ", " x ")
+    path.write_text(" ".join(figures.COLUMNS) + f"\n{numbers}\n{garbled}\n")
     with pytest.raises(ValueError):
         figures.read_run(str(path))
     path.write_text("time bit strobe\n1 2 3\n2 3 4\n")
@@ -193,6 +189,21 @@ def test_sequence_errors_known_answer():
     assert (errors, count) == (2, 4)
     errors, count = figures.sequence_errors(t, xf2, xf1, strobe, VDD)
     assert (errors, count) == (2, 4)
+
+
+def test_sequence_errors_from_begin():
+    t = np.arange(0.0, 6e-6, 1e-9)
+    strobe = pulses(t, [1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6], 15e-9)
+    xf1 = pulses(t, [1.1e-6, 2.1e-6, 3.1e-6, 3.3e-6, 4.1e-6], 80e-9)
+    xf2 = pulses(t, [1.2e-6, 2.2e-6, 3.2e-6], 80e-9)
+    assert figures.sequence_errors(t, xf1, xf2, strobe, VDD, begin=2e-6, count=2) == (1, 2)
+    # a transfer before begin belongs to no decision
+    assert figures.sequence_errors(t, xf1, xf2, strobe, VDD, begin=2.15e-6, count=2) == (2, 2)
+    with pytest.raises(ValueError):
+        figures.sequence_errors(t, xf1, xf2, strobe, VDD, begin=2e-6, count=4)
+    # a decision ahead of every transfer is a bad one
+    early = pulses(t, [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6], 15e-9)
+    assert figures.sequence_errors(t, xf1, xf2, early, VDD) == (3, 5)
 
 
 def test_sequence_without_decision_fails():
