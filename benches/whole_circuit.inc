@@ -6,8 +6,9 @@
 .include $ROOT/design/integrator2.spice
 .include $ROOT/design/nenro_core.spice
 
-* The solver's own error control lets a fast logic sequence pass inside one step, so every
-* deck caps the step at 2 ns.
+* Cap the step at 2 ns, because the solver's own error control lets a fast logic sequence
+* pass inside one step; make cap-check tests a larger cap against half of it.
+.param tmax=2n
 .options klu bypass=1
 
 xdut vdd 0 in1 in2 pd bit strobe nenro_core

@@ -18,8 +18,8 @@ def read_run(path):
     return read_table(path, COLUMNS, named=True)
 
 
-def whole_circuit(run, tm, limit, vdd, count=256):
-    """Conversion figures from enable, reset release, the bitstream and the sampled values."""
+def conversion(run, vdd, count):
+    """Enable, release, and the decisions after the release, at least count of them."""
     t = run["time"]
     threshold = vdd / 2
     enables = bitstream.crossings(t, run["pd"], threshold, rising=False)
@@ -37,6 +37,30 @@ def whole_circuit(run, tm, limit, vdd, count=256):
     times, values = times[keep], values[keep]
     if values.size < count:
         raise ValueError(f"only {values.size} decisions after the release, {count} needed")
+    return enable, release, times, values
+
+
+def error_split(run, tm, vdd, release, times, values, count):
+    """Transfers per decision, sampled and transfer errors, lags and skew."""
+    t = run["time"]
+    errors, _ = sequence_errors(t, run["xf1"], run["xf2"], run["strobe"], vdd, begin=release, count=count)
+    source = sampling.conversion_figures(run, release, times[:count], vdd / 2)
+    figures = {"transfers_per_decision": float(errors)}
+    figures["sampled_tm"] = source["sampled_tm"]
+    figures["sampled_tm_error"] = abs(source["sampled_tm"] - tm)
+    figures["replayed_mean"] = float(source["replayed"].mean())
+    figures["transfer_tm_error"] = abs(float(values[:count].mean()) - figures["replayed_mean"])
+    figures["sample_lag1_ns"] = source["lag1"] * 1e9
+    figures["sample_lag2_ns"] = source["lag2"] * 1e9
+    figures["sample_skew_ns"] = source["skew"] * 1e9
+    return figures
+
+
+def whole_circuit(run, tm, limit, vdd, count=256):
+    """Conversion figures from enable, reset release, the bitstream and the sampled values."""
+    t = run["time"]
+    threshold = vdd / 2
+    enable, release, times, values = conversion(run, vdd, count)
 
     figures = {"decisions": float(values.size)}
     figures["tm_error"] = bitstream.conversion_error(values, tm, count)
@@ -59,16 +83,15 @@ def whole_circuit(run, tm, limit, vdd, count=256):
         t[window], run["bit"][window], run["strobe"][window], threshold) * 1e9
 
     # split the error at its source
-    errors, _ = sequence_errors(t, run["xf1"], run["xf2"], run["strobe"], vdd, begin=release, count=count)
-    figures["transfers_per_decision"] = float(errors)
-    source = sampling.conversion_figures(run, release, times[:count], threshold)
-    figures["sampled_tm"] = source["sampled_tm"]
-    figures["sampled_tm_error"] = abs(source["sampled_tm"] - tm)
-    figures["replayed_mean"] = float(source["replayed"].mean())
-    figures["transfer_tm_error"] = abs(figures["mean"] - figures["replayed_mean"])
-    figures["sample_lag1_ns"] = source["lag1"] * 1e9
-    figures["sample_lag2_ns"] = source["lag2"] * 1e9
-    figures["sample_skew_ns"] = source["skew"] * 1e9
+    figures.update(error_split(run, tm, vdd, release, times, values, count))
+    return figures
+
+
+def short_run(run, tm, vdd, count):
+    """The error split of a run too short for a conversion, over its first count decisions."""
+    _, release, times, values = conversion(run, vdd, count)
+    figures = {"decisions": float(count), "mean": float(values[:count].mean())}
+    figures.update(error_split(run, tm, vdd, release, times, values, count))
     return figures
 
 
@@ -137,6 +160,9 @@ def main(argv=None):
     convert = commands.add_parser("convert", help="conversion figures of a whole-circuit run")
     convert.add_argument("--tm", type=float, required=True, help="the input's true TM")
     convert.add_argument("--limit", type=float, required=True, help="bound on a passing window")
+    short = commands.add_parser("short", help="error split of a run shorter than a conversion")
+    short.add_argument("--tm", type=float, required=True, help="the input's true TM")
+    short.add_argument("--count", type=int, required=True, help="decisions to judge after the release")
     strobes = commands.add_parser("strobes", help="strobes after a time")
     strobes.add_argument("--after", type=float, required=True, help="seconds")
     strobes.add_argument("--table", default="power_on.txt", help="table name in the run folder")
@@ -144,7 +170,7 @@ def main(argv=None):
     sequence.add_argument("--runs", type=int, required=True, help="number of tables seq_K.txt")
     sequence.add_argument("--least", type=int, required=True,
                           help="decisions a run must reach; each one short counts as a bad cycle")
-    for command in (convert, strobes, sequence):
+    for command in (convert, short, strobes, sequence):
         command.add_argument("--data", default=None, help="table written by the deck")
     args = parser.parse_args(argv)
 
@@ -161,6 +187,10 @@ def main(argv=None):
             figures = whole_circuit(read_run(path), args.tm, args.limit, vdd)
             if "first_window_us" not in figures:
                 print("no 256-decision window passes, so first_window_us has no value", file=sys.stderr)
+        elif args.command == "short":
+            path = args.data or os.path.join(folder, "whole.txt")
+            print(f"reading {path}", file=sys.stderr)
+            figures = short_run(read_run(path), args.tm, vdd, args.count)
         elif args.command == "strobes":
             path = args.data or os.path.join(folder, args.table)
             print(f"reading {path}", file=sys.stderr)

@@ -251,6 +251,19 @@ def test_whole_circuit_splits_the_error():
     assert result["sample_skew_ns"] == pytest.approx(15.0, abs=0.05)
 
 
+def test_short_run_gives_the_same_split():
+    values = loop.modulate(-0.57, 40)
+    run = whole_run(values, x1=0.086, x2=0.314)
+    full = figures.whole_circuit(run, -0.57, 0.02, VDD, count=32)
+    short = figures.short_run(run, -0.57, VDD, count=32)
+    for name in ("transfers_per_decision", "sampled_tm_error", "transfer_tm_error",
+                 "sample_lag1_ns", "sample_lag2_ns", "sample_skew_ns", "mean"):
+        assert short[name] == pytest.approx(full[name], abs=1e-12)
+    assert short["sampled_tm"] < 0
+    with pytest.raises(ValueError):
+        figures.short_run(run, -0.57, VDD, count=41)
+
+
 def test_whole_circuit_counts_a_missing_transfer():
     count = 12
     plan = {c: schedule(c, count, *lags) for c, lags in ((1, (25e-9, 35e-9)), (2, (40e-9, 50e-9)))}
