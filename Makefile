@@ -4,8 +4,11 @@ PYTHON ?= python3
 CONFIG := signoff/nenro.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := startup detector tgate settle stability int1_transfer sequencer
 
-.PHONY: test unit signoff convert sim pending clean time-ten
+.PHONY: test unit signoff convert sim pending clean time-ten crossings
 
 # the test command: unit tests, every sign-off configuration, then what is still open
 test: unit signoff pending
@@ -41,3 +44,42 @@ time-ten:
 		signoff sim $(CONFIG) convert_ten --corner $$corner | head -1; \
 		echo "$$corner: $$(( $$(date +%s) - start )) s"; \
 	done
+
+# run each block's shortest bench at the crossing corners, outside CI
+# The sequencer runs beside the other benches, so two simulations at most run at once and no
+# two runs share a bench, because a run empties its bench's folder.
+crossings:
+	@mkdir -p build/crossings
+	@rm -f build/crossings/*.txt
+	@for lane in "sequencer" "$(filter-out sequencer,$(CROSSING_BENCHES))"; do \
+		for corner in $(CROSSING_CORNERS); do \
+			for bench in $$lane; do \
+				echo "signoff sim $(CROSSINGS) $$bench --corner $$corner"; \
+				signoff sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1; \
+			done; \
+		done & \
+	done; \
+	wait
+
+# print one line per bench and corner
+	@echo
+	@echo "| Block | Bench | Corner | Figures | Rows |"
+	@echo "|---|---|---|---|---|"
+	@failed=0; \
+	for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			case $$bench in \
+				startup) block=bias ;; \
+				detector) block=peak_detector ;; \
+				tgate) block=tgate ;; \
+				sequencer) block="sequencer, quantizer" ;; \
+				*) block="ota, integrators" ;; \
+			esac; \
+			file=build/crossings/$$bench.$$corner.txt; \
+			figures=$$(sed -n "s/^$$bench $$corner: //p" $$file | sed 's/, / /g'); \
+			rows=$$(sed -n 's/^row \([^,]*\), \([a-z]*\) .*/\1 \2/p' $$file | paste -sd ',' - | sed 's/,/, /g'); \
+			if [ -z "$$figures" ]; then figures="no figures, see $$file"; failed=1; fi; \
+			echo "| $$block | $$bench | $$corner | $$figures | $${rows:-no row} |"; \
+		done; \
+	done; \
+	exit $$failed
