@@ -91,6 +91,67 @@ integrators' reset below (schematic, run of 2026-12-20).
 
 ![Typical Convert run](doc/convert_typical.png)
 
+## Corner crossings
+
+The block benches are also run once, outside CI, at four corners that cross the
+specification's ranges of supply, temperature and passives. `benches/crossings.toml` includes
+the sign-off configuration, so it has the same cells, benches and rows, and adds only these
+corners. CI never reads it, because `make test` runs only the configurations in `signoff/`.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold | ss | 1.7 V | -40 C | typical |
+| fast_hot_low | ff | 1.7 V | 85 C | typical |
+| ss_passives_low | ss | 1.8 V | 27 C | low |
+| ff_passives_high | ff | 1.8 V | 27 C | high |
+
+The passive crossings stay at the nominal supply and temperature to show the passives alone,
+since the first two crossings already reach the ends of supply and temperature.
+Note that slow_cold differs from the sign-off's slow corner only in its typical passives.
+
+`make crossings` runs each block's shortest bench at every crossing, two simulations at a
+time, and prints every figure with the verdict of each row. The whole-circuit benches are
+not run there. The figures below are from the schematic, from the `make crossings` run of
+2026-12-21 at commit 0d7c03e, which took 990 s with other simulations on the machine.
+
+| Block | Bench | Row | Limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|
+| bias | startup | startup | <= 5 us | 1.55 us | 1.29 us | 1.34 us | 1.45 us |
+| peak_detector | detector | detector_ratio | <= 0.004 | 0.0016 | 0.0023 | 0.0018 | 0.0035 |
+| peak_detector | detector | detector_skew | <= 1 ns | 2.44 ns, missed | 2.34 ns, missed | 2.60 ns, missed | 2.38 ns, missed |
+| tgate | tgate | tgate_ron | <= 2 kOhm | 14.3 kOhm, missed | 0.92 kOhm | 1.90 kOhm | 0.93 kOhm |
+| ota, integrators | settle | settle | >= 55 deg | 61.0 deg | 68.5 deg | 62.5 deg | 67.7 deg |
+| ota, integrators | stability | stability_int2 | >= 55 deg | 64.6 deg | 70.6 deg | 63.5 deg | 69.0 deg |
+| ota, integrators | stability | stability_cm1 | >= 45 deg | 99.4 deg | 95.5 deg | 96.2 deg | 94.8 deg |
+| ota, integrators | stability | stability_cm2 | >= 45 deg | 91.2 deg | 90.5 deg | 90.6 deg | 90.6 deg |
+| ota, integrators | int1_transfer | int1_transfer | <= 1 % | 0.32 % | 0.25 % | 0.14 % | 0.31 % |
+| sequencer, quantizer | sequencer | sequencer_faults | 0 | 0 | 1, missed | 0 | 0 |
+
+Three rows are missed at the crossings. The design is not changed for them here.
+
+- sequencer_faults at fast_hot_low: one decision of 37 is wrong, in the 180 degree
+  case. Channel 2 transfers at 9.83 us and no strobe follows. Channel 1 then skips its next
+  transfer, channel 2 transfers again at 10.83 us, and the next strobe comes at 11.49 us, so
+  that decision holds two transfers of each channel. A second `signoff sim` at this corner
+  gives the same figure. The same deck run for the 180 degree case alone, or with more nodes
+  saved, takes slightly different time steps (7,184 against 7,146 points in that case) and
+  makes every decision correctly. The outcome therefore rests on the solver's step sequence,
+  which points to a race in the decide path (the done latches, dec or the quantizer's decide
+  sequence) at ff, 1.7 V and 85 C rather than to a wrong sequence. The node that decides it is
+  not found yet. Note that the sign-off judges this row at the typical corner only.
+- tgate_ron at slow_cold: 14.3 kOhm, the same figure as at the sign-off's slow corner, because
+  the bench's DC sweep holds no resistor or capacitor. At ss, 1.7 V and -40 C both devices
+  are near threshold in mid-range, as listed in `signoff/pending`.
+- detector_skew at every crossing: 2.34 to 2.60 ns at 500 kHz, close to the 2.06 to 2.57 ns of
+  the sign-off corners and for the same reason, listed in `signoff/pending`.
+
+Two rows hold with little margin. tgate_ron at ss_passives_low is 1.90 kOhm, at ss and
+1.8 V. detector_ratio at ff_passives_high is 0.0035, the highest of the seven corners
+(`signoff sim signoff/nenro.toml detector` on the same day gave 0.0023 at typical, 0.0025 at
+slow and 0.0021 at fast), and its referred threshold is also the highest (0.66 mV). Its cause is not
+analysed yet. One candidate is the preamplifiers' poly load resistors, whose high corner
+slows each stage, so more of the comparator delay follows the input slope.
+
 ## Use
 
 You need ngspice 45, the SKY130 kit in `$PDK_ROOT`, Python 3 with numpy, scipy and pytest,
