@@ -45,7 +45,6 @@ time-ten:
 		echo "$$corner: $$(( $$(date +%s) - start )) s"; \
 	done
 
-<<<<<<< HEAD
 # 40-decision whole-circuit runs over the channel phase, outside CI
 ALPHAS_FINE := $(shell seq -s, 0 10 350)
 ALPHAS_COARSE := $(shell seq -s, 0 30 330)
@@ -64,7 +63,7 @@ cap-check:
 		echo "step cap $${pair%%:*} against $${pair##*:}"; \
 		$(PYTHON) -m nenro.capcheck $(SHORT)/typical_tmax_$${pair%%:*} $(SHORT)/typical_tmax_$${pair##*:} --vdd 1.8 || exit 1; \
 	done
-=======
+
 # run each block's shortest bench at the crossing corners, outside CI
 # The sequencer runs beside the other benches, so two simulations at most run at once and no
 # two runs share a bench, because a run empties its bench's folder.
@@ -103,4 +102,3 @@ crossings:
 		done; \
 	done; \
 	exit $$failed
->>>>>>> crossings

@@ -36,6 +36,16 @@ Comparator decided by the solver
    detectors read the outputs, so their common fall before regeneration is not taken as a
    decision.
 
+Small channel sampled late, moved by the large channel
+   Both detectors returned their differentiator resistors to vcm_out. The large channel's
+   differentiator current (about 2 uA at 1 MHz) moved vcm_out by about 15 mV, and the small
+   channel's detector took that as input. Its top plates opened 10 to 35 ns away from the large
+   channel's, depending on the phase between the channels, and the sampled values alone read
+   TM = 0.581 and -0.621 in the typical Convert runs. Fix: each detector has its own reference,
+   vref1 or vref2, with no other load. In 40 us typical runs of the Convert benches (schematic)
+   the sampled values now read 0.5736 and -0.5729, with median lags of 93.8 and 95.1 ns and at
+   most 2.7 ns between the channels.
+
 Convert mean moved by +0.016, not yet fixed
    The first whole circuit gave a typical Convert mean of 0.578 (tm_error 0.0081). After the
    power-down fixes (0.25 um logic pfets, a held ramp node, a cleared master latch), the 9 ns
