@@ -24,7 +24,7 @@ conversion is 256 decisions counted from the release of the integrators' reset.
        +--> integrator1 --y1--> integrator2 --y2--> quantizer
             (chopped OTA,                   +------------^
              switches, caps)          d back to integrator1
- pd --> bias --> bias currents, vcm_in1, vcm_in2, vcm_out, ready to every block
+ pd --> bias --> bias currents, vcm_in1, vcm_in2, vref1, vref2, vcm_out, ready to every block
 ```
 
 | Port | Direction | Function |
@@ -40,6 +40,26 @@ The circuit is hand-written SPICE in `design/`, one block a file: `bias`, `peak_
 `integrator2`, `quantizer` and the top level `nenro_core`. It uses only the kit's nfet_01v8,
 nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas on every MOSFET
 and estimated wire and bottom-plate loads.
+
+## References
+
+The bias block makes five references at half the supply, each from its own res_high_po
+divider with MIM decoupling split between the rails, so that no reference is shared between
+the two channels and no detector reference carries a switched load. A low-resistance start-up
+divider charges all five until ready rises.
+
+| Reference | Load | Divider | Thevenin resistance | Decoupling | Current at 1.8 V |
+|---|---|---|---|---|---|
+| vcm_in1 | channel 1 sampling top plates | 2 x 120 kOhm | 60 kOhm | 12 pF | 7.5 uA |
+| vcm_in2 | channel 2 sampling top plates | 2 x 120 kOhm | 60 kOhm | 12 pF | 7.5 uA |
+| vref1 | detector 1 differentiator and preamplifier | 2 x 192 kOhm | 96 kOhm | 8 pF | 4.7 uA |
+| vref2 | detector 2 differentiator and preamplifier | 2 x 192 kOhm | 96 kOhm | 8 pF | 4.7 uA |
+| vcm_out | OTA common mode, second integrator and quantizer top plates | 2 x 192 kOhm | 96 kOhm | 12 pF | 4.7 uA |
+
+The sampling capacitors pull each vcm_in by a ripple in proportion to their own channel's
+amplitude (115 and 31 mV peak to peak in the startup bench at TM = 0.57), so the ripple scales
+both samples of a channel alike and cancels in the ratio. Each detector's own differentiator
+current moves its vref in the same way.
 
 ## Results
 
