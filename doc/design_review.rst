@@ -41,7 +41,15 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - Integrator1 offset enters TM five times over.
      - serious
      - The first integrator's OTA is chopped at every decision.
-     - Open: the mismatch bench and the model are not built yet.
+     - ``mismatch_ota``: the first integrator with both inputs held at 0.8 V, 20 fixed-seed
+       mismatch samples at each corner (``signoff sim signoff/nenro.toml mismatch_ota --corner
+       CORNER --samples 20``, schematic). Unchopped, the summing-node offset has a sigma of
+       3.2 to 3.3 mV (worst sample 8.2 mV), and it shifts TM by 5.1 to 5.2 per volt (worst
+       sample 0.042). Chopped, the two states' offsets leave at most 9.7e-5 of TM
+       (3 sigma, fast). Row ``mismatch_int1_chopped_offset`` holds the zero-input drift over
+       four chopper states, which also carries the injection of every switch: 3 sigma 0.0012
+       at typical, 0.0002 at slow and 0.0013 at fast (worst samples 0.0009, 0.0001 and
+       0.0010), so it misses 0.001 at typical and fast. The model is not built yet.
    * - 4
      - A window that starts at an arbitrary cycle reaches 0.012 to 0.013.
      - serious
