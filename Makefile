@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/nenro.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+JOBS ?= $(shell nproc)
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := startup detector tgate settle stability int1_transfer sequencer
@@ -48,17 +49,17 @@ time-ten:
 # 40-decision whole-circuit runs over the channel phase, outside CI
 ALPHAS_FINE := $(shell seq -s, 0 10 350)
 ALPHAS_COARSE := $(shell seq -s, 0 30 330)
-SHORT := build/signoff/nenro.sim.convert_short/spec/convert_short
+SHORT := build/cap_check/spec/convert_short
 
 alpha-sweep:
 	@mkdir -p build
-	signoff sim $(CONFIG) convert_short --corner typical --at alpha=$(ALPHAS_FINE) | tee build/alpha_typical.txt
-	signoff sim $(CONFIG) convert_short --corner slow --at alpha=$(ALPHAS_COARSE) | tee build/alpha_slow.txt
-	signoff sim $(CONFIG) convert_short --corner fast --at alpha=$(ALPHAS_COARSE) | tee build/alpha_fast.txt
+	signoff sim $(CONFIG) convert_short -j $(JOBS) --out build/alpha_typical --corner typical --at alpha=$(ALPHAS_FINE) | tee build/alpha_typical.txt
+	signoff sim $(CONFIG) convert_short -j $(JOBS) --out build/alpha_slow --corner slow --at alpha=$(ALPHAS_COARSE) | tee build/alpha_slow.txt
+	signoff sim $(CONFIG) convert_short -j $(JOBS) --out build/alpha_fast --corner fast --at alpha=$(ALPHAS_COARSE) | tee build/alpha_fast.txt
 
 # each larger step cap against half of it, on the 40-decision run at typical
 cap-check:
-	signoff sim $(CONFIG) convert_short --corner typical --at tmax=2n,2.5n,4n,5n,8n
+	signoff sim $(CONFIG) convert_short -j $(JOBS) --out build/cap_check --corner typical --at tmax=2n,2.5n,4n,5n,8n
 	@for pair in 4n:2n 5n:2.5n 8n:4n; do \
 		echo "step cap $${pair%%:*} against $${pair##*:}"; \
 		$(PYTHON) -m nenro.capcheck $(SHORT)/typical_tmax_$${pair%%:*} $(SHORT)/typical_tmax_$${pair##*:} --vdd 1.8 || exit 1; \

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
-specification and the plan, and a second reading of the plan added two cases. This table
+specification and the plan, and a second reading of the plan added two cases. A second
+round read the first circuit and short runs of it, and added findings 15 to 23. This table
 keeps each finding with its failing case, its severity, the fix taken, and the test or run
 that covers it in this project. A run named here is a bench in ``benches/`` run through
 ``signoff``; its figures are from the schematic unless the entry says otherwise.
@@ -24,10 +25,12 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - A mutex runs one transfer at a time, a transfer waits for the other channel's line to
        fall plus one delay, and the second integrator reconnects to y1 only while the first
        is idle.
-     - ``convert_pos`` at alpha = 30 degrees, every corner, in CI; it runs through and misses
-       by the shift listed in ``signoff/pending``. ``follow`` at alpha = 330 degrees is stopped
-       after 20 minutes in CI and has not been measured. The sweep of alpha in 5 degree steps
-       has not been run.
+     - ``convert_pos`` at alpha = 30 degrees, every corner, in CI (tm_error 0.0081, 0.0159
+       and 0.0003 at typical, slow and fast in the 278 us runs of 2026-12-21).
+       ``follow`` at alpha = 330 degrees is stopped after 20 minutes in CI; it was run once
+       outside CI at typical (see the README). ``make alpha-sweep`` runs 40-decision runs in
+       10 degree steps at typical and 30 degree steps at slow and fast, not the 5 degree steps
+       of the plan.
    * - 2
      - Detector threshold errors are first order: 3.3e-3 of TM per mV; 2 mV hysteresis with
        3 mV offset gave 0.007 to 0.0085 at 500 kHz.
@@ -122,3 +125,70 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
        holds every reset while pd is high or ready is low.
      - ``power_on``: the supply ramps from zero with pd held low, and row
        ``power_on_strobes`` requires strobes afterwards.
+   * - 15
+     - Both detectors returned their differentiator resistors to vcm_out, which the large
+       channel's current moved by about 15 mV, so the small channel's top plates opened 10 to
+       35 ns away from the large channel's and the sampled values read TM = 0.581 and -0.621.
+     - serious
+     - Each detector has its own reference, vref1 or vref2, with no other load.
+     - Whole-circuit benches print ``sample_lag1_ns``, ``sample_lag2_ns``,
+       ``sample_skew_ns`` and ``sampled_tm_error``; rows ``pos_sampled_tm_error`` and
+       ``neg_sampled_tm_error``. The 278 us runs of 2026-12-21 read sampled TM 0.5720 and
+       -0.5733 at typical, with median lags of 93.8 and 94.9 ns. The figure misses 0.004 at
+       the slow corner (0.0090 and 0.0050), listed in ``signoff/pending``.
+   * - 16
+     - The bitstream mean sat 0.013 above the sampled values' TM, and nothing split the error.
+     - serious
+     - The error is split into ``sampled_tm_error`` and ``transfer_tm_error``, the latter
+       against the ideal loop replayed with the circuit's own sampled values from the same
+       reset.
+     - Rows ``pos_transfer_tm_error`` and ``neg_transfer_tm_error`` on the Convert benches,
+       computed by ``nenro/sampling.py`` and tested in ``tests/test_sampling.py``. At +0.57 the
+       replay matches the circuit bit for bit at every corner. At -0.57 it differs by one
+       decision pair (0.0078) at every corner, listed in ``signoff/pending``.
+   * - 17
+     - A 278 us run takes 78 minutes, and follow cannot finish inside CI.
+     - serious
+     - Open. The sequencer still has 580 MOSFETs and every switch its own inverter.
+     - The README's timing table keeps points, iterations and wall time of each 278 us run.
+       ``make cap-check`` compares the larger caps with half of them on a 40-decision run.
+   * - 18
+     - A 1 ns skew budget fails by construction for a 0.5 mV threshold.
+     - serious
+     - Each cycle's lag is the mean of its peak's and trough's, the skew is recorded, and its
+       cost is carried by ``sampled_tm_error``.
+     - Whole-circuit benches print ``sample_skew_ns``. Most cycles stay within 3 ns, and the
+       largest value of a run (250 to 425 ns in four of the six 278 us runs) comes from a
+       transfer whose trough was taken about 2 ns after its peak, listed with the sequencer
+       race.
+   * - 19
+     - The threshold costs sin(lag)/sin(delta0) times more than planned, and a channel that
+       waits for the mutex retracks at another phase of its own input.
+     - serious
+     - Open. The detector's threshold is about 0.5 mV, and each channel still retracks at the
+       end of its own transfer.
+     - ``make alpha-sweep`` prints ``sampled_tm_error`` and ``transfers_per_decision`` over
+       the channel phase.
+   * - 20
+     - ``sampled_tm_error`` read at the pins misses the switch's tracking lag.
+     - moderate
+     - The figure reads the voltage across each sampling capacitor at its top-plate opening.
+     - Whole-circuit benches save the plates of every sampling capacitor.
+   * - 21
+     - Five references at the first circuit's impedances draw the whole bias row.
+     - moderate
+     - Bias row 40 uA; the README states each reference's impedance, decoupling and current.
+     - ``startup`` prints the bias supply current (33.4 uA at typical); row ``budget``
+       (273.5 uA at typical).
+   * - 22
+     - CI's whole-circuit runs hold only on 8 cores and miss the 30 minute aim.
+     - moderate
+     - The README records the CI wall time and says that the aim is missed.
+     - CI wall time in the README.
+   * - 23
+     - The sequencer's order depends on the step.
+     - serious
+     - Open. The sequencer is not redesigned yet.
+     - ``make crossings`` found one decision with two transfers of each channel at ff, 1.7 V,
+       85 C, and the 278 us runs one at -0.57 at slow and at fast; all are listed in
+       ``signoff/pending``.
