@@ -46,13 +46,24 @@ Small channel sampled late, moved by the large channel
    the sampled values now read 0.5736 and -0.5729, with median lags of 93.8 and 95.1 ns and at
    most 2.7 ns between the channels.
 
-Convert mean moved by +0.016, not yet fixed
+Convert mean moved by +0.016
    The first whole circuit gave a typical Convert mean of 0.578 (tm_error 0.0081). After the
    power-down fixes (0.25 um logic pfets, a held ramp node, a cleared master latch), the 9 ns
    delay, the trough capture on the delayed peak and 0.5 pF on the comparator outputs, the
-   mean is 0.594 (tm_error 0.0238) at the typical and slow corners, with both a 2 ns and a 4 ns
-   step cap, so the shift is in the circuit. Each check is a run of over an hour, and the change
-   responsible is not found yet.
+   mean was 0.594 (tm_error 0.0238) at the typical and slow corners, with both a 2 ns and a 4 ns
+   step cap. Cause: the sample instants, through the shared detector reference above, not the
+   charge transfer. With its own reference for each detector, the 278 us typical run of
+   2026-12-21 gives 0.578 again, and the bitstream equals the ideal loop replayed with the
+   circuit's own sampled values. Which of the earlier changes moved vcm_out's ripple was not
+   traced, because the shared reference is gone.
+
+Trough taken just after the peak
+   In the 278 us runs a transfer now and then carries a trough captured about 2 ns after its
+   peak (convert_pos at typical, 182.35 us: peak line falls at 182.3449 us, trough line at
+   182.3467 us, transfer at 182.3725 us), so that transfer holds almost no signal and the cycle
+   loses its input. It happens one to three times a run. The larger step caps of
+   ``make cap-check`` also move captures to other cycles. Not fixed: the sequencer still
+   leaves a choice to a race, and the redesign that removes it is not built yet.
 
 The slow Convert run ended one decision short
    At the slow corner the integrators leave reset later, and a 268 us run held 255 decisions.

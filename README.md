@@ -63,51 +63,75 @@ current moves its vref in the same way.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated with ngspice
-through `signoff` at the three corners of the specification. Whole-circuit figures come from
-the 278 us Convert runs of `signoff sim signoff/nenro.toml BENCH --corner C`, run on
-2026-12-20 with the committed design; block figures from the same day's `signoff run`.
+Every figure below is from the schematic (no layout is drawn yet), simulated with ngspice at
+the three corners of the specification. The Convert figures come from the 278 us runs of
+2026-12-21, each the deck that `signoff sim signoff/nenro.toml BENCH --corner C` writes, run
+with ngspice and read by `python3 -m nenro.figures convert` as the sign-off does. The block
+figures come from `signoff sim` of every block bench at the three corners on the same day
+(`--out build/blocks`). The follow row was run once outside CI, at typical.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| function_typical, Convert TM = +0.57 tm_error | <= 0.02 | 0.0238, missed | | |
-| convert_pos tm_error | <= 0.02 | 0.0238 (mean 0.594) | 0.0238 | 0.0159 |
-| convert_neg tm_error | <= 0.02 | 0.055 (mean -0.625) | 0.047 | 0.039 |
-| follow tm_error | <= 0.02 | not measured | not measured | not measured |
-| wake, first passing window after enable | <= 15 us | | 10.3 us | |
-| sleep, power-down supply current | <= 1 uA | | | 0.10 uA |
-| budget, active supply current at 1 MHz | <= 400 uA | 264 uA | | |
-| settle, first integrator phase margin | >= 55 deg | 65.1 deg | 62.4 deg | 65.7 deg |
+| function_typical, Convert TM = +0.57 | <= 0.02 | 0.0081 | | |
+| convert_pos, tm_error (mean) | <= 0.02 | 0.0081 (0.5781) | 0.0159 (0.5859) | 0.0003 (0.5703) |
+| convert_neg, tm_error (mean) | <= 0.02 | 0.0081 (-0.5781) | 0.0075 (-0.5625) | 0.0075 (-0.5625) |
+| follow, tm_error | <= 0.02 | FOLLOW_TYPICAL | not run | not run |
+| wake, first passing window after enable | <= 15 us | | 4.86 us | |
+| sleep, power-down supply current | <= 1 uA | | | 0.100 uA |
+| budget, active supply current at 1 MHz | <= 400 uA | 273.5 uA | | |
+| settle, first integrator phase margin | >= 55 deg | 65.2 deg | 62.4 deg | 65.7 deg |
 | stability_int2 | >= 55 deg | 66.4 deg | 66.7 deg | 65.2 deg |
 | stability_cm1 | >= 45 deg | 95.5 deg | 99.9 deg | 93.4 deg |
 | stability_cm2 | >= 45 deg | 90.6 deg | 91.3 deg | 90.4 deg |
-| startup, bias settling | <= 5 us | 1.27 us | 1.64 us | 1.21 us |
+| startup, bias settling | <= 5 us | 1.27 us | 1.90 us | 1.21 us |
 | power_on_strobes, strobes after a supply ramp with pd low | >= 6 | 8 | 8 | 8 |
 | int1_transfer, step error per channel and decision | <= 1 % | 0.19 % | 0.54 % | 0.56 % |
-| tgate_ron, switch on-resistance 0.47 to 1.33 V | <= 2 kOhm | 1.29 kOhm | 14.3 kOhm | 0.64 kOhm |
+| tgate_ron, switch on-resistance 0.47 to 1.33 V | <= 2 kOhm | 1.29 kOhm | 14.3 kOhm, missed | 0.64 kOhm |
 | detector_ratio, sampled-ratio error at 1 MHz | <= 0.004 | 0.0023 | 0.0025 | 0.0021 |
-| detector_skew, at 500 kHz | <= 1 ns | 2.41 ns | 2.06 ns | 2.57 ns |
-| sequencer_faults, edges deleted and added | 0 | 0 | | |
+| detector_skew, at 500 kHz | <= 1 ns | 2.41 ns, missed | 2.06 ns, missed | 2.57 ns, missed |
+| sequencer_faults, edges deleted and added | 0 | 0 | 0 (no row) | 0 (no row) |
 
-The whole-circuit runs also print the worst 256-decision sliding window, the peak y1 and y2
-and the shortest time from a change of bit to the next rising strobe:
+The Convert runs split their error at its source. sampled_tm is the TM of the voltages across
+the sampling capacitors at each top-plate opening, and the replayed mean is that of the ideal
+loop fed those sampled values from the same reset. The lags run from each source's extreme to
+the top-plate opening.
 
-| Run | Worst window | Peak y1 | Peak y2 | Bit to strobe |
+| Run | Sampled TM (error) | Replayed mean (transfer error) | Transfers per decision | Lags ch1, ch2 | Worst window | Peak y1, y2 | Bit to strobe |
+|---|---|---|---|---|---|---|---|
+| convert_pos, typical | 0.5720 (0.0020) | 0.5781 (0) | 0 | 93.8, 94.9 ns | 0.0081 | 0.49, 0.47 V | 10.2 ns |
+| convert_pos, slow | 0.5790 (0.0090, missed) | 0.5859 (0) | 0 | 108.9, 110.2 ns | 0.0159 | 0.45, 0.49 V | 14.9 ns |
+| convert_pos, fast | 0.5682 (0.0018) | 0.5703 (0) | 0 | 79.2, 80.7 ns | 0.0081 | 0.50, 0.40 V | 7.8 ns |
+| convert_neg, typical | -0.5733 (0.0033) | -0.5703 (0.0078, missed) | 0 | 95.0, 93.7 ns | 0.0159 | 0.45, 0.38 V | 10.0 ns |
+| convert_neg, slow | -0.5650 (0.0050, missed) | -0.5547 (0.0078, missed) | 1, missed | 110.2, 109.3 ns | 0.0075 | 0.42, 0.38 V | 15.0 ns |
+| convert_neg, fast | -0.5736 (0.0036) | -0.5703 (0.0078, missed) | 1, missed | 80.7, 79.6 ns | 0.0075 | 0.49, 0.46 V | 8.9 ns |
+
+Each detector now has its own reference, so the sample instants no longer follow the other
+channel: the small channel's median lag is within 1.5 ns of the large channel's at every
+corner. At the slow corner the sampled TM still misses its 0.004 budget, because the small
+channel samples mid-range, where the sampling switch's on-resistance reaches 14.3 kOhm. At
++0.57 the circuit's decisions equal the replayed ones at every corner. At -0.57 they differ by
+one decision pair, which counts 2/256 = 0.0078 against the 0.007 budget. A few transfers a run
+carry a trough taken about 2 ns after its peak, and at -0.57 one decision at slow and at fast
+follows two transfers of one channel, so the sequencer still has a race (design review
+finding 23).
+
+The short mismatch benches run 20 fixed-seed samples at each corner (`signoff sim ... --samples
+20`, 2026-12-21). Their figures are the ones the loop model will read.
+
+| Row | Limit (3 sigma) | Typical | Slow | Fast |
 |---|---|---|---|---|
-| convert_pos, typical | 0.0238 | 0.49 V | 0.47 V | 10.0 ns |
-| convert_pos, slow | 0.0238 | 0.46 V | 0.44 V | 15.3 ns |
-| convert_pos, fast | 0.0159 | 0.56 V | 0.53 V | 7.9 ns |
-| convert_neg, typical | 0.0628 | 0.46 V | 0.44 V | 10.0 ns |
-| convert_neg, slow | 0.055 | 0.42 V | 0.47 V | 15.2 ns |
-
-The Convert mean sits 0.016 to 0.055 beyond TM in every run so far. An earlier state of the
-same circuit, before the power-down, delay and latch-race fixes, gave 0.0081 at the typical
-corner, so one of those changes moved it; which one is not found yet, and the rows are
-listed in `signoff/pending`.
+| mismatch_detector1_offset | 1.5 mV | 7.95 mV, missed | 7.85 mV, missed | 8.14 mV, missed |
+| mismatch_detector2_offset | 1.5 mV | 10.07 mV, missed | 9.73 mV, missed | 10.52 mV, missed |
+| mismatch_detector_skew_1mhz | 1 ns | 3.69 ns, missed | 4.59 ns, missed | 3.05 ns, missed |
+| mismatch_detector_skew_500khz | 1 ns | 4.05 ns, missed | 4.83 ns, missed | 3.66 ns, missed |
+| mismatch_int1_chopped_offset | 0.001 | 0.00124, missed | 0.00021 | 0.00134, missed |
+| mismatch_caps_pos, capacitor ratios at +0.6 | 0.002 | 0.00045 | 0.00045 | 0.00046 |
+| mismatch_caps_neg, capacitor ratios at -0.6 | 0.002 | 0.00050 | 0.00050 | 0.00050 |
+| mismatch_strongarm_offset | 20 mV | 19.65 mV | 19.08 mV | 20.06 mV, missed |
 
 The model, resolve, decimator and flow rows have no bench yet. The plot shows the typical
 Convert run: y1 and y2 above, and the running mean of the decisions from the release of the
-integrators' reset below (schematic, run of 2026-12-20).
+integrators' reset below (schematic, 278 us run of 2026-12-21).
 
 ![Typical Convert run](doc/convert_typical.png)
 
@@ -184,43 +208,60 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 | `make convert` | runs the typical Convert bench and prints its figures |
 | `make test` | unit tests, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim BENCH=follow CORNER=slow` | any bench at one corner |
+| `make crossings` | each block's shortest bench at the four corner crossings, outside CI |
+| `make alpha-sweep` | 40-decision whole-circuit runs over the phase between the channels, outside CI |
+| `make cap-check` | the 40-decision run at step caps of 4, 5 and 8 ns against half of each, outside CI |
 
-`.ci/run` installs what the checks use and calls `make test`.
+`.ci/run` installs what the checks use and calls `make test`. The plot above is made by
+`doc/plot_convert.py` from a Convert run's `whole.txt` (it needs matplotlib).
 
 ## Simulation time
 
-Every whole-circuit deck caps the time step at 4 ns, because ngspice's own step control lets
-a fast logic sequence pass inside one step and a latch then settles to the solver's start
-point. The sequencer's shortest pulse lasts about 9 ns, two steps. A whole-circuit time
-point costs about 10 ms with 1,100 MOSFETs, each with the kit's body-resistance network, so
-a 256-cycle run is far over the plan's 10 minutes on one core.
+Every whole-circuit deck caps the time step at 2 ns (`tmax` in `benches/whole_circuit.inc`),
+because ngspice's own step control lets a fast logic sequence pass inside one step and a latch
+then settles to the solver's start point. The whole circuit has about 1,200 MOSFETs, 580 of
+them in the sequencer, each with the kit's body-resistance network.
 
-| Run | Simulated time | Wall time | Conditions |
-|---|---|---|---|
-| ten-cycle Convert, typical (`make time-ten`) | 16 us | 166 s | 2 ns cap, three other runs on the machine |
-| ten-cycle Convert, slow | 16 us | 127 s | as above |
-| ten-cycle Convert, fast | 16 us | 143 s | as above |
-| 278 us Convert, each corner | 278 us | over 80 min | 2 ns cap, six runs at once |
+| Run | Simulated time | Time points | Newton iterations | Wall time | Conditions |
+|---|---|---|---|---|---|
+| convert_pos, typical | 278 us | 205,655 | 960,165 | 3,878 s | seven 278 to 540 us runs and three helpers' runs on 8 cores |
+| convert_pos, slow | 278 us | 198,070 | 924,730 | 3,672 s | as above |
+| convert_pos, fast | 278 us | 214,641 | 994,337 | 3,978 s | as above |
+| convert_neg, typical | 278 us | 206,164 | 969,668 | 3,971 s | as above |
+| convert_neg, slow | 278 us | 198,982 | 942,797 | 3,752 s | as above |
+| convert_neg, fast | 278 us | 216,528 | 1,006,009 | 4,072 s | as above |
+| follow, typical | 540 us | FOLLOW_POINTS | FOLLOW_ITERATIONS | FOLLOW_WALL | as above |
+| convert_short, typical, 2 ns cap | 47 us | 34,095 | 156,981 | 981 s | `make cap-check`, five runs at once beside other work |
 
-The plan allows 10 minutes for a 256-cycle run at the slow corner; these runs take about
-eight times as long. What limits them is the 2 ns cap, about 140,000 time points a run, at
-about 30 ms a point for 1,100 MOSFETs. The Follow bench simulates 540 us and needs about two
-hours, more than CI can give one run, so CI stops it after 20 minutes and its row stays
-pending.
+The plan allows 20 minutes for a 278 us run at the slow corner on one core (10 minutes as a
+goal); these runs take about an hour, so the budget is missed. What limits them is the number
+of devices and of switching events, not the step control: a larger cap cuts the points but
+few iterations (`make cap-check`: 34,095, 24,758 and 19,354 points and 156,981, 132,383 and
+117,438 iterations at 2, 4 and 8 ns). A smaller sequencer is the planned cure and is not built
+yet.
 
-`.ci/run` gives each Convert run 110 minutes. A pre-submission CI run, with a 4 ns cap that
-was later dropped, took 46 minutes for the sign-off's bench runs; with the 2 ns cap the
-whole CI is expected to take about 90 minutes, set by the Convert runs.
+`make cap-check` of 2026-12-21 compared the sample instants and sampled values of the
+40-decision run at each larger cap with half of it. Each pair differs: at 4 ns against 2 ns,
+at 5 ns against 2.5 ns and at 8 ns against 4 ns some top plate opens about 500 to 1,000 ns
+away from its counterpart, because the sequence itself moves (a capture goes to another cycle
+or a transfer carries a wrong pair). The cap therefore stays at 2 ns.
+
+CI runs on 8 cores and gives each Convert run 110 minutes. The Follow bench needs about CI_FOLLOW
+on its own, more than one CI run can have, so CI stops it after 20 minutes and its row stays
+pending. The last CI run took CI_WALL, which misses the specification's aim of 30 minutes.
 
 ## Pending
 
 `signoff/pending` lists every row that is not met and every part of the specification that
 is not built yet, with its measured value or its reason; `make test` prints it. In short:
 
-- function_typical, convert_pos and convert_neg: the Convert mean is off by 0.016 to 0.055;
-- follow: not measured in CI, because the run needs about two hours;
-- tgate_ron at the slow corner (14.3 kOhm) and detector_skew (2.1 to 2.6 ns), from the plan's
-  block budgets;
+- the sampled TM at the slow corner (0.0090 and 0.0050), from the sampling switch's
+  on-resistance (tgate_ron, 14.3 kOhm at slow);
+- the transfer error at -0.57 (one decision pair, 0.0078) and one decision with two transfers
+  of a channel at -0.57 at slow and fast, with the sequencer's race at ff, 1.7 V, 85 C;
+- follow: not measured in CI, because the run takes longer than CI can give it;
+- detector_skew (2.1 to 2.6 ns), and the detector offset and skew under mismatch;
+- the first integrator's chopped zero-input drift at typical and fast, and the StrongARM offset
+  at fast, under mismatch;
 - not built yet: the model and its rows, the resolve bench, the decimator and its flow, the
-  drawn first integrator, the second circuit fault, the layout and logic faults, and the sweep
-  of the channel phase.
+  drawn first integrator, the second circuit fault, and the layout and logic faults.
