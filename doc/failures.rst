@@ -57,6 +57,20 @@ Convert mean moved by +0.016
    circuit's own sampled values. Which of the earlier changes moved vcm_out's ripple was not
    traced, because the shared reference is gone.
 
+Decision lost in one solver step at ff, 1.7 V, 85 C
+   ``make crossings`` found one decision that followed two transfers of each channel in the
+   sequencer bench at fast_hot_low (alpha = 180 degrees). A rerun of that deck with every node
+   saved showed no logic race: the solver took one 1.1 ns step across the rising edge of dec,
+   which the last transfer's end forms directly, and at its end several cross-coupled latches
+   (both done latches, the chopper, the second integrator's transfer latch, a peak latch) had
+   moved with none of their set or reset inputs active. Most steps of that run are over 1 ns,
+   because the default chgtol (1e-14 C) exceeds the whole charge on a logic node. A 1 ns or
+   0.5 ns cap, or chgtol = 1e-16, passes the case at 1.8 times the points; a decision held in a
+   latch until the clear moved the failure to the slow corner. The same runs found that the
+   second integrator's transfer latch is reset by its own timer through a pulse under 0.5 ns
+   wide, a real minimum-width hazard. Not fixed: the sequencer redesign must keep every
+   internal pulse several steps wide and give that latch a handshake.
+
 Trough taken just after the peak
    In the 278 us runs a transfer now and then carries a trough captured about 2 ns after its
    peak (convert_pos at typical, 182.35 us: peak line falls at 182.3449 us, trough line at

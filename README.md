@@ -75,7 +75,7 @@ figures come from `signoff sim` of every block bench at the three corners on the
 | function_typical, Convert TM = +0.57 | <= 0.02 | 0.0081 | | |
 | convert_pos, tm_error (mean) | <= 0.02 | 0.0081 (0.5781) | 0.0159 (0.5859) | 0.0003 (0.5703) |
 | convert_neg, tm_error (mean) | <= 0.02 | 0.0081 (-0.5781) | 0.0075 (-0.5625) | 0.0075 (-0.5625) |
-| follow, tm_error | <= 0.02 | FOLLOW_TYPICAL | not run | not run |
+| follow, tm_error (mean) | <= 0.02 | 0.0159 (0.5859), outside CI | not run | not run |
 | wake, first passing window after enable | <= 15 us | | 4.86 us | |
 | sleep, power-down supply current | <= 1 uA | | | 0.100 uA |
 | budget, active supply current at 1 MHz | <= 400 uA | 273.5 uA | | |
@@ -104,6 +104,7 @@ the top-plate opening.
 | convert_neg, typical | -0.5733 (0.0033) | -0.5703 (0.0078, missed) | 0 | 95.0, 93.7 ns | 0.0159 | 0.45, 0.38 V | 10.0 ns |
 | convert_neg, slow | -0.5650 (0.0050, missed) | -0.5547 (0.0078, missed) | 1, missed | 110.2, 109.3 ns | 0.0075 | 0.42, 0.38 V | 15.0 ns |
 | convert_neg, fast | -0.5736 (0.0036) | -0.5703 (0.0078, missed) | 1, missed | 80.7, 79.6 ns | 0.0075 | 0.49, 0.46 V | 8.9 ns |
+| follow, typical (no rows) | 0.5735 (0.0035) | 0.5859 (0) | 2 | 108.8, 112.8 ns | 0.0159 | 0.56, 0.50 V | 10.0 ns |
 
 Each detector now has its own reference, so the sample instants no longer follow the other
 channel: the small channel's median lag is within 1.5 ns of the large channel's at every
@@ -230,7 +231,7 @@ them in the sequencer, each with the kit's body-resistance network.
 | convert_neg, typical | 278 us | 206,164 | 969,668 | 3,971 s | as above |
 | convert_neg, slow | 278 us | 198,982 | 942,797 | 3,752 s | as above |
 | convert_neg, fast | 278 us | 216,528 | 1,006,009 | 4,072 s | as above |
-| follow, typical | 540 us | FOLLOW_POINTS | FOLLOW_ITERATIONS | FOLLOW_WALL | as above |
+| follow, typical | 540 us | 336,441 | 1,335,689 | 5,784 s | as above |
 | convert_short, typical, 2 ns cap | 47 us | 34,095 | 156,981 | 981 s | `make cap-check`, five runs at once beside other work |
 
 The plan allows 20 minutes for a 278 us run at the slow corner on one core (10 minutes as a
@@ -246,8 +247,8 @@ at 5 ns against 2.5 ns and at 8 ns against 4 ns some top plate opens about 500 t
 away from its counterpart, because the sequence itself moves (a capture goes to another cycle
 or a transfer carries a wrong pair). The cap therefore stays at 2 ns.
 
-CI runs on 8 cores and gives each Convert run 110 minutes. The Follow bench needs about CI_FOLLOW
-on its own, more than one CI run can have, so CI stops it after 20 minutes and its row stays
+CI runs on 8 cores and gives each Convert run 110 minutes. The Follow bench needs about 96 minutes
+beside the other runs, more than one CI run can have, so CI stops it after 20 minutes and its row stays
 pending. The last CI run took CI_WALL, which misses the specification's aim of 30 minutes.
 
 ## Pending
