@@ -177,13 +177,12 @@ Three rows are missed at the crossings. The design is not changed for them here.
 - sequencer_faults at fast_hot_low: one decision of 37 is wrong, in the 180 degree
   case. Channel 2 transfers at 9.83 us and no strobe follows. Channel 1 then skips its next
   transfer, channel 2 transfers again at 10.83 us, and the next strobe comes at 11.49 us, so
-  that decision holds two transfers of each channel. A second `signoff sim` at this corner
-  gives the same figure. The same deck run for the 180 degree case alone, or with more nodes
-  saved, takes slightly different time steps (7,184 against 7,146 points in that case) and
-  makes every decision correctly. The outcome therefore rests on the solver's step sequence,
-  which points to a race in the decide path (the done latches, dec or the quantizer's decide
-  sequence) at ff, 1.7 V and 85 C rather than to a wrong sequence. The node that decides it is
-  not found yet. Note that the sign-off judges this row at the typical corner only.
+  that decision holds two transfers of each channel. A rerun of the same deck with every node
+  saved (and the run's own `.spiceinit`, without which the steps differ) shows one 1.1 ns solver
+  step across the rising edge of dec, at whose end both done latches, the chopper latch, the
+  second integrator's transfer latch and a peak latch had moved with none of their inputs
+  active. A 1 ns or 0.5 ns step cap, or chgtol = 1e-16, passes the case. Note that the
+  sign-off judges this row at the typical corner only.
 - tgate_ron at slow_cold: 14.3 kOhm, the same figure as at the sign-off's slow corner, because
   the bench's DC sweep holds no resistor or capacitor. At ss, 1.7 V and -40 C both devices
   are near threshold in mid-range, as listed in `signoff/pending`.
