@@ -25,8 +25,8 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - A mutex runs one transfer at a time, a transfer waits for the other channel's line to
        fall plus one delay, and the second integrator reconnects to y1 only while the first
        is idle.
-     - ``convert_pos`` at alpha = 30 degrees, every corner, in CI (tm_error 0.0081, 0.0159
-       and 0.0003 at typical, slow and fast in the 278 us runs of 2026-12-21).
+     - ``convert_pos`` at alpha = 30 degrees, every corner, in CI (tm_error 0.0159, 0.0081
+       and 0.0159 at typical, slow and fast in the CI run of 2026-12-21).
        ``follow`` at alpha = 330 degrees is stopped after 20 minutes in CI; it was run once
        outside CI at typical (see the README). ``make alpha-sweep`` runs 40-decision runs in
        10 degree steps at typical and 30 degree steps at slow and fast, not the 5 degree steps
@@ -133,9 +133,10 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - Each detector has its own reference, vref1 or vref2, with no other load.
      - Whole-circuit benches print ``sample_lag1_ns``, ``sample_lag2_ns``,
        ``sample_skew_ns`` and ``sampled_tm_error``; rows ``pos_sampled_tm_error`` and
-       ``neg_sampled_tm_error``. The 278 us runs of 2026-12-21 read sampled TM 0.5720 and
-       -0.5733 at typical, with median lags of 93.8 and 94.9 ns. The figure misses 0.004 at
-       the slow corner (0.0090 and 0.0050), listed in ``signoff/pending``.
+       ``neg_sampled_tm_error``. The sign-off's CI run of 2026-12-21 reads sampled TM 0.5723
+       and -0.5735 at typical, with median lags of 93.8 and 94.9 ns. The figure misses 0.004
+       at the slow corner (0.0068 and 0.0069) and at fast at -0.57 (0.0052), listed in
+       ``signoff/pending``.
    * - 16
      - The bitstream mean sat 0.013 above the sampled values' TM, and nothing split the error.
      - serious
@@ -143,9 +144,10 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
        against the ideal loop replayed with the circuit's own sampled values from the same
        reset.
      - Rows ``pos_transfer_tm_error`` and ``neg_transfer_tm_error`` on the Convert benches,
-       computed by ``nenro/sampling.py`` and tested in ``tests/test_sampling.py``. At +0.57 the
-       replay matches the circuit bit for bit at every corner. At -0.57 it differs by one
-       decision pair (0.0078) at every corner, listed in ``signoff/pending``.
+       computed by ``nenro/sampling.py`` and tested in ``tests/test_sampling.py``. In the
+       sign-off's CI run the replay matches the circuit's mean at -0.57 and differs by one
+       decision pair (0.0078) at +0.57 at every corner, listed in ``signoff/pending``; runs of
+       the same decks with ngspice's default settings gave the opposite.
    * - 17
      - A 278 us run takes 78 minutes, and follow cannot finish inside CI.
      - serious
@@ -158,9 +160,8 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - Each cycle's lag is the mean of its peak's and trough's, the skew is recorded, and its
        cost is carried by ``sampled_tm_error``.
      - Whole-circuit benches print ``sample_skew_ns``. Most cycles stay within 3 ns, and the
-       largest value of a run (250 to 425 ns in four of the six 278 us runs) comes from a
-       transfer whose trough was taken about 2 ns after its peak, listed with the sequencer
-       race.
+       largest value of a run (297 to 698 ns in four of the six Convert runs of CI) comes from a
+       transfer whose pair was captured at the wrong instant, listed with the sequencer race.
    * - 19
      - The threshold costs sin(lag)/sin(delta0) times more than planned, and a channel that
        waits for the mutex retracks at another phase of its own input.
@@ -190,5 +191,6 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - serious
      - Open. The sequencer is not redesigned yet.
      - ``make crossings`` found one decision with two transfers of each channel at ff, 1.7 V,
-       85 C, and the 278 us runs one at -0.57 at slow and at fast; all are listed in
-       ``signoff/pending``.
+       85 C, and the CI run one decision with two transfers of one channel at +0.57 at
+       typical and at -0.57 at slow; all are listed in ``signoff/pending``. ``make cap-check``
+       shows the sequence moving with the step cap.

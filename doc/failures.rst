@@ -51,11 +51,12 @@ Convert mean moved by +0.016
    power-down fixes (0.25 um logic pfets, a held ramp node, a cleared master latch), the 9 ns
    delay, the trough capture on the delayed peak and 0.5 pF on the comparator outputs, the
    mean was 0.594 (tm_error 0.0238) at the typical and slow corners, with both a 2 ns and a 4 ns
-   step cap. Cause: the sample instants, through the shared detector reference above, not the
-   charge transfer. With its own reference for each detector, the 278 us typical run of
-   2026-12-21 gives 0.578 again, and the bitstream equals the ideal loop replayed with the
-   circuit's own sampled values. Which of the earlier changes moved vcm_out's ripple was not
-   traced, because the shared reference is gone.
+   step cap. Cause: mostly the sample instants, through the shared detector reference above.
+   With its own reference for each detector, the sign-off's typical run of 2026-12-21 gives
+   0.5859 (tm_error 0.0159) from sampled values that read 0.5723, and the bitstream is within
+   one decision pair of the ideal loop replayed with those values. The same deck run with
+   ngspice's default settings gave 0.5781. Which of the earlier changes moved vcm_out's ripple
+   was not traced, because the shared reference is gone.
 
 Decision lost in one solver step at ff, 1.7 V, 85 C
    ``make crossings`` found one decision that followed two transfers of each channel in the
@@ -73,9 +74,10 @@ Decision lost in one solver step at ff, 1.7 V, 85 C
 
 Trough taken just after the peak
    In the 278 us runs a transfer now and then carries a trough captured about 2 ns after its
-   peak (convert_pos at typical, 182.35 us: peak line falls at 182.3449 us, trough line at
-   182.3467 us, transfer at 182.3725 us), so that transfer holds almost no signal and the cycle
-   loses its input. It happens one to three times a run. The larger step caps of
+   peak (convert_pos at typical with ngspice's default settings, 182.35 us: peak line falls at
+   182.3449 us, trough line at 182.3467 us, transfer at 182.3725 us), so that transfer holds
+   almost no signal and the cycle loses its input. It happens up to three times a run, and
+   the sign-off's runs show it as sample skews of 297 to 698 ns. The larger step caps of
    ``make cap-check`` also move captures to other cycles. Not fixed: the sequencer still
    leaves a choice to a race, and the redesign that removes it is not built yet.
 

@@ -64,18 +64,17 @@ current moves its vref in the same way.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated with ngspice at
-the three corners of the specification. The Convert figures come from the 278 us runs of
-2026-12-21, each the deck that `signoff sim signoff/nenro.toml BENCH --corner C` writes, run
-with ngspice and read by `python3 -m nenro.figures convert` as the sign-off does. The block
-figures come from `signoff sim` of every block bench at the three corners on the same day
-(`--out build/blocks`). The follow row was run once outside CI, at typical.
+the three corners of the specification by `signoff run signoff/nenro.toml` in the CI run of
+2026-12-21 on a clean clone (commit 8e2a2d6, the same circuit as now). The follow row was run
+once outside CI, at typical, from the deck that `signoff sim` writes, with the sign-off's
+ngspice settings.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| function_typical, Convert TM = +0.57 | <= 0.02 | 0.0081 | | |
-| convert_pos, tm_error (mean) | <= 0.02 | 0.0081 (0.5781) | 0.0159 (0.5859) | 0.0003 (0.5703) |
-| convert_neg, tm_error (mean) | <= 0.02 | 0.0081 (-0.5781) | 0.0075 (-0.5625) | 0.0075 (-0.5625) |
-| follow, tm_error (mean) | <= 0.02 | 0.0159 (0.5859), outside CI | not run | not run |
+| function_typical, Convert TM = +0.57 | <= 0.02 | 0.0159 | | |
+| convert_pos, tm_error (mean) | <= 0.02 | 0.0159 (0.5859) | 0.0081 (0.5781) | 0.0159 (0.5859) |
+| convert_neg, tm_error (mean) | <= 0.02 | 0.0003 (-0.5703) | 0.0075 (-0.5625) | 0.0081 (-0.5781) |
+| follow, tm_error (mean) | <= 0.02 | FOLLOW_TYP, outside CI | FOLLOW_SLOW | FOLLOW_FAST |
 | wake, first passing window after enable | <= 15 us | | 4.86 us | |
 | sleep, power-down supply current | <= 1 uA | | | 0.100 uA |
 | budget, active supply current at 1 MHz | <= 400 uA | 273.5 uA | | |
@@ -89,35 +88,37 @@ figures come from `signoff sim` of every block bench at the three corners on the
 | tgate_ron, switch on-resistance 0.47 to 1.33 V | <= 2 kOhm | 1.29 kOhm | 14.3 kOhm, missed | 0.64 kOhm |
 | detector_ratio, sampled-ratio error at 1 MHz | <= 0.004 | 0.0023 | 0.0025 | 0.0021 |
 | detector_skew, at 500 kHz | <= 1 ns | 2.41 ns, missed | 2.06 ns, missed | 2.57 ns, missed |
-| sequencer_faults, edges deleted and added | 0 | 0 | 0 (no row) | 0 (no row) |
+| sequencer_faults, edges deleted and added | 0 | 0 | | |
 
 The Convert runs split their error at its source. sampled_tm is the TM of the voltages across
 the sampling capacitors at each top-plate opening, and the replayed mean is that of the ideal
 loop fed those sampled values from the same reset. The lags run from each source's extreme to
-the top-plate opening.
+the top-plate opening, and the skew is the largest difference of the two channels' lags in
+one decision.
 
-| Run | Sampled TM (error) | Replayed mean (transfer error) | Transfers per decision | Lags ch1, ch2 | Worst window | Peak y1, y2 | Bit to strobe |
-|---|---|---|---|---|---|---|---|
-| convert_pos, typical | 0.5720 (0.0020) | 0.5781 (0) | 0 | 93.8, 94.9 ns | 0.0081 | 0.49, 0.47 V | 10.2 ns |
-| convert_pos, slow | 0.5790 (0.0090, missed) | 0.5859 (0) | 0 | 108.9, 110.2 ns | 0.0159 | 0.45, 0.49 V | 14.9 ns |
-| convert_pos, fast | 0.5682 (0.0018) | 0.5703 (0) | 0 | 79.2, 80.7 ns | 0.0081 | 0.50, 0.40 V | 7.8 ns |
-| convert_neg, typical | -0.5733 (0.0033) | -0.5703 (0.0078, missed) | 0 | 95.0, 93.7 ns | 0.0159 | 0.45, 0.38 V | 10.0 ns |
-| convert_neg, slow | -0.5650 (0.0050, missed) | -0.5547 (0.0078, missed) | 1, missed | 110.2, 109.3 ns | 0.0075 | 0.42, 0.38 V | 15.0 ns |
-| convert_neg, fast | -0.5736 (0.0036) | -0.5703 (0.0078, missed) | 1, missed | 80.7, 79.6 ns | 0.0075 | 0.49, 0.46 V | 8.9 ns |
-| follow, typical (no rows) | 0.5735 (0.0035) | 0.5859 (0) | 2 | 108.8, 112.8 ns | 0.0159 | 0.56, 0.50 V | 10.0 ns |
+| Run | Sampled TM (error) | Replayed mean (transfer error) | Transfers per decision | Lags ch1, ch2 | Skew | Worst window | Peak y1, y2 | Bit to strobe |
+|---|---|---|---|---|---|---|---|---|
+| convert_pos, typical | 0.5723 (0.0023) | 0.5781 (0.0078, missed) | 1, missed | 93.8, 94.9 ns | 2.8 ns | 0.0159 | 0.51, 0.56 V | 10.1 ns |
+| convert_pos, slow | 0.5768 (0.0068, missed) | 0.5859 (0.0078, missed) | 0 | 108.9, 110.2 ns | 341 ns | 0.0081 | 0.51, 0.53 V | 15.8 ns |
+| convert_pos, fast | 0.5695 (0.0005) | 0.5781 (0.0078, missed) | 0 | 79.1, 80.7 ns | 297 ns | 0.0159 | 0.52, 0.57 V | 7.8 ns |
+| convert_neg, typical | -0.5735 (0.0035) | -0.5703 (0) | 0 | 95.0, 93.8 ns | 2.9 ns | 0.0081 | 0.48, 0.46 V | 10.1 ns |
+| convert_neg, slow | -0.5631 (0.0069, missed) | -0.5625 (0) | 1, missed | 110.1, 109.5 ns | 343 ns | 0.0075 | 0.41, 0.38 V | 15.3 ns |
+| convert_neg, fast | -0.5752 (0.0052, missed) | -0.5781 (0) | 0 | 80.7, 79.3 ns | 698 ns | 0.0159 | 0.50, 0.49 V | 7.6 ns |
 
 Each detector now has its own reference, so the sample instants no longer follow the other
 channel: the small channel's median lag is within 1.5 ns of the large channel's at every
 corner. At the slow corner the sampled TM still misses its 0.004 budget, because the small
-channel samples mid-range, where the sampling switch's on-resistance reaches 14.3 kOhm. At
-+0.57 the circuit's decisions equal the replayed ones at every corner. At -0.57 they differ by
-one decision pair, which counts 2/256 = 0.0078 against the 0.007 budget. A few transfers a run
-carry a trough taken about 2 ns after its peak, and at -0.57 one decision at slow and at fast
-follows two transfers of one channel, so the sequencer still has a race (design review
-finding 23).
+channel samples mid-range, where the sampling switch's on-resistance reaches 14.3 kOhm. The
+circuit's decisions and the replayed ones differ by at most one decision pair (2/256), which
+already exceeds the 0.007 transfer budget. Which runs show that pair follows the solver's
+steps: the same decks run with ngspice's default settings gave 0 at +0.57 and 0.0078 at
+-0.57. A few transfers a run carry a pair captured at the wrong instant (the skews of 297 to
+698 ns), and three runs hold one decision with two transfers of one channel, so the sequencer
+still has a race (design review finding 23).
 
 The short mismatch benches run 20 fixed-seed samples at each corner (`signoff sim ... --samples
-20`, 2026-12-21). Their figures are the ones the loop model will read.
+20`, 2026-12-21); the sign-off runs their samples at typical only. Their figures are the
+ones the loop model will read.
 
 | Row | Limit (3 sigma) | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -222,19 +223,20 @@ because ngspice's own step control lets a fast logic sequence pass inside one st
 then settles to the solver's start point. The whole circuit has about 1,200 MOSFETs, 580 of
 them in the sequencer, each with the kit's body-resistance network.
 
-| Run | Simulated time | Time points | Newton iterations | Wall time | Conditions |
+| Run | Simulated time | Time points | Newton iterations | Analysis time | Conditions |
 |---|---|---|---|---|---|
-| convert_pos, typical | 278 us | 205,655 | 960,165 | 3,878 s | seven 278 to 540 us runs and three helpers' runs on 8 cores |
-| convert_pos, slow | 278 us | 198,070 | 924,730 | 3,672 s | as above |
-| convert_pos, fast | 278 us | 214,641 | 994,337 | 3,978 s | as above |
-| convert_neg, typical | 278 us | 206,164 | 969,668 | 3,971 s | as above |
-| convert_neg, slow | 278 us | 198,982 | 942,797 | 3,752 s | as above |
-| convert_neg, fast | 278 us | 216,528 | 1,006,009 | 4,072 s | as above |
-| follow, typical | 540 us | 336,441 | 1,335,689 | 5,784 s | as above |
+| convert_pos, typical | 278 us | 205,451 | 961,052 | 5,688 s | the CI run of 2026-12-21, with three 540 us runs beside it on 8 cores |
+| convert_pos, slow | 278 us | 198,199 | 927,251 | 5,555 s | as above |
+| convert_pos, fast | 278 us | 214,521 | 996,881 | 5,904 s | as above |
+| convert_neg, typical | 278 us | 206,671 | 972,699 | 5,767 s | as above |
+| convert_neg, slow | 278 us | 198,551 | 941,867 | 5,483 s | as above |
+| convert_neg, fast | 278 us | 215,051 | 1,001,361 | 6,000 s | as above |
+| follow, typical | 540 us | FOLLOW_POINTS | FOLLOW_ITER | FOLLOW_TIME | outside CI, beside the CI run |
 | convert_short, typical, 2 ns cap | 47 us | 34,095 | 156,981 | 981 s | `make cap-check`, five runs at once beside other work |
 
 The plan allows 20 minutes for a 278 us run at the slow corner on one core (10 minutes as a
-goal); these runs take about an hour, so the budget is missed. What limits them is the number
+goal); these runs take 90 to 100 minutes on a loaded machine and about an hour on a quieter
+one, so the budget is missed. What limits them is the number
 of devices and of switching events, not the step control: a larger cap cuts the points but
 few iterations (`make cap-check`: 34,095, 24,758 and 19,354 points and 156,981, 132,383 and
 117,438 iterations at 2, 4 and 8 ns). A smaller sequencer is the planned cure and is not built
@@ -248,7 +250,9 @@ or a transfer carries a wrong pair). The cap therefore stays at 2 ns.
 
 CI runs on 8 cores and gives each Convert run 110 minutes. The Follow bench needs about 96 minutes
 beside the other runs, more than one CI run can have, so CI stops it after 20 minutes and its row stays
-pending. The last CI run took CI_WALL, which misses the specification's aim of 30 minutes.
+pending. The CI run of 2026-12-21 took 100 minutes with three 540 us runs beside it, which misses the
+specification's aim of 30 minutes; its Convert runs took 91 to 100 minutes against the 110
+that `signoff/nenro.toml` gives them.
 
 ## Pending
 
