@@ -259,13 +259,13 @@ that `signoff/nenro.toml` gives them.
 `signoff/pending` lists every row that is not met and every part of the specification that
 is not built yet, with its measured value or its reason; `make test` prints it. In short:
 
-- the sampled TM at the slow corner (0.0090 and 0.0050), from the sampling switch's
-  on-resistance (tgate_ron, 14.3 kOhm at slow);
-- the transfer error at -0.57 (one decision pair, 0.0078) and one decision with two transfers
-  of a channel at -0.57 at slow and fast, with the sequencer's race at ff, 1.7 V, 85 C;
+- the sampled TM at the slow corner (0.0068 and 0.0069) and at fast at -0.57 (0.0052), mostly
+  from the sampling switch's on-resistance (tgate_ron, 14.3 kOhm at slow);
+- the transfer error at +0.57 (one decision pair, 0.0078), and one decision with two transfers
+  of a channel at +0.57 at typical and at -0.57 at slow, with the sequencer's race at ff,
+  1.7 V, 85 C;
 - follow: not measured in CI, because the run takes longer than CI can give it;
 - detector_skew (2.1 to 2.6 ns), and the detector offset and skew under mismatch;
-- the first integrator's chopped zero-input drift at typical and fast, and the StrongARM offset
-  at fast, under mismatch;
+- the first integrator's chopped zero-input drift under mismatch at typical;
 - not built yet: the model and its rows, the resolve bench, the decimator and its flow, the
   drawn first integrator, the second circuit fault, and the layout and logic faults.
