@@ -235,9 +235,9 @@ them in the sequencer, each with the kit's body-resistance network.
 | convert_short, typical, 2 ns cap | 47 us | 34,095 | 156,981 | 981 s | `make cap-check`, five runs at once beside other work |
 
 The plan allows 20 minutes for a 278 us run at the slow corner on one core (10 minutes as a
-goal); these runs take 90 to 100 minutes on a loaded machine and about an hour on a quieter
-one, so the budget is missed. What limits them is the number
-of devices and of switching events, not the step control: a larger cap cuts the points but
+goal); these runs took 91 to 100 minutes each in that CI run, so the budget is missed. What
+limits them is the number of devices and of switching events, not the step control: a larger
+cap cuts the points but
 few iterations (`make cap-check`: 34,095, 24,758 and 19,354 points and 156,981, 132,383 and
 117,438 iterations at 2, 4 and 8 ns). A smaller sequencer is the planned cure and is not built
 yet.
