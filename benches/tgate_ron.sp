@@ -1,8 +1,9 @@
 * Transmission gate on-resistance over the input range
 
-xdut a b en vdd 0 tgate
+xdut a b en enb vdd 0 tgate
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+venb enb 0 0
 va a 0 0.9
 vb b a 10m
 
