@@ -18,6 +18,19 @@ xp1 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.
 cw y vss 5f
 .ends drv
 
+* Line driver with both polarities for transmission-gate lines, up to about 150 fF each
+.subckt drv2 a y yb vdd vss
+xn0 m a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp0 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn1 y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp1 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* taken one stage earlier, so yb leads y by one small inverter delay
+xn2 yb a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp2 yb a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+cw y vss 5f
+cwb yb vss 5f
+.ends drv2
+
 * Series nfets doubled for unit pull-down
 .subckt nand2 a b y vdd vss
 xn1 y a m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
