@@ -49,20 +49,41 @@ vchop_x chop_x 0 pwl(0n 0 2818n 0 2819n {vdd} 3815n {vdd} 3816n 0 4818n 0 4819n 
 
 * reset and common-mode refresh
 vrst rst 0 pwl(0 {vdd} 570n {vdd} 571n 0)
+
+* complement lines
+btt_pk1_b tt_pk1_b 0 v={vdd}-v(tt_pk1)
+btb_pk1_b tb_pk1_b 0 v={vdd}-v(tb_pk1)
+btt_tr1_b tt_tr1_b 0 v={vdd}-v(tt_tr1)
+btb_tr1_b tb_tr1_b 0 v={vdd}-v(tb_tr1)
+btt_pk2_b tt_pk2_b 0 v={vdd}-v(tt_pk2)
+btb_pk2_b tb_pk2_b 0 v={vdd}-v(tb_pk2)
+btt_tr2_b tt_tr2_b 0 v={vdd}-v(tt_tr2)
+btb_tr2_b tb_tr2_b 0 v={vdd}-v(tb_tr2)
+bxf1_b xf1_b 0 v={vdd}-v(xf1)
+bxf2_b xf2_b 0 v={vdd}-v(xf2)
+bxfp1_b xfp1_b 0 v={vdd}-v(xfp1)
+bxfn1_b xfn1_b 0 v={vdd}-v(xfn1)
+bxfp2_b xfp2_b 0 v={vdd}-v(xfp2)
+bxfn2_b xfn2_b 0 v={vdd}-v(xfn2)
+bchop_d_b chop_d_b 0 v={vdd}-v(chop_d)
+bchop_x_b chop_x_b 0 v={vdd}-v(chop_x)
+brst_b rst_b 0 v={vdd}-v(rst)
 vcm_ph1 cm_ph1 0 pwl(0 {vdd} 570n {vdd} 571n 0 818n 0 819n {vdd} 858n {vdd} 859n 0 1000n 0 1818n 0
 + 1819n {vdd} 1858n {vdd} 1859n 0 2000n 0) r=1000n
 vcm_ph2 cm_ph2 0 pwl(0 0 573n 0 574n {vdd} 815n {vdd} 816n 0 861n 0 862n {vdd} 1000n {vdd} 1815n {vdd}
 + 1816n 0 1861n 0 1862n {vdd} 2000n {vdd}) r=1000n
 vpd pd 0 0
 
-xdut vdd 0 in1 in2 vcm_in1 vcm_in2 vcm_out ib pd y1p y1n tt_pk1 tb_pk1 tt_tr1 tb_tr1
-+ xf1 xfp1 xfn1 tt_pk2 tb_pk2 tt_tr2 tb_tr2 xf2 xfp2 xfn2 chop_d chop_x rst cm_ph1 cm_ph2 integrator1
+xdut vdd 0 in1 in2 vcm_in1 vcm_in2 vcm_out ib pd y1p y1n tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1
++ tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b tt_pk2 tt_pk2_b tb_pk2 tb_pk2_b tt_tr2
++ tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b chop_d chop_d_b chop_x chop_x_b rst
++ rst_b cm_ph1 cm_ph2 integrator1
 
 * integrator2 sampling load
-xload2_bp y1p s2_bp vdd vdd 0 tgate
-xload2_bn y1n s2_bn vdd vdd 0 tgate
-xload2_tp s2_tp vcm_out vdd vdd 0 tgate
-xload2_tn s2_tn vcm_out vdd vdd 0 tgate
+xload2_bp y1p s2_bp vdd 0 vdd 0 tgate
+xload2_bn y1n s2_bn vdd 0 vdd 0 tgate
+xload2_tp s2_tp vcm_out vdd 0 vdd 0 tgate
+xload2_tn s2_tn vcm_out vdd 0 vdd 0 tgate
 xc2_p1 s2_tp s2_bp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xc2_p2 s2_tp s2_bp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xc2_n1 s2_tn s2_bn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
@@ -71,8 +92,8 @@ cbp2_p s2_bp 0 30f
 cbp2_n s2_bn 0 30f
 
 * quantizer summing load
-xloadq_p y1p sq_p vdd vdd 0 tgate
-xloadq_n y1n sq_n vdd vdd 0 tgate
+xloadq_p y1p sq_p vdd 0 vdd 0 tgate
+xloadq_n y1n sq_n vdd 0 vdd 0 tgate
 xcq_p vcm_out sq_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcq_n vcm_out sq_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 cbpq_p sq_p 0 8f

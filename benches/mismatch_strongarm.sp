@@ -13,8 +13,8 @@ vinn srcn 0 {vcm - vin/2}
 * top-plate switches and summing caps of the quantizer, bottom plates grounded
 * The inputs float on their caps while the latch fires, so kickback and switch injection
 * are part of the measured offset, as they are in the loop.
-xstp sp srcp ttop vdd 0 tgate
-xstn sn srcn ttop vdd 0 tgate
+xstp sp srcp ttop ttop_b vdd 0 tgate
+xstn sn srcn ttop ttop_b vdd 0 tgate
 xc1p sp 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xc2p sp 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xc1n sn 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
@@ -22,8 +22,9 @@ xc2n sn 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 cwsp sp 0 3f
 cwsn sn 0 3f
 
-* switch opens at 5 ns, clock fires at 8 ns
-vttop ttop 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
+* switch opens at 5 ns through the quantizer's line driver, clock fires at 8 ns
+vttop ttop_in 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
+xdrv ttop_in ttop ttop_b vdd 0 drv2
 vclk clk 0 pwl(0 0 8n 0 8.2n {vdd})
 
 * comparator and its output detectors

@@ -3,6 +3,11 @@
 .include $ROOT/design/phase_generator.spice
 .include $ROOT/design/quantizer.spice
 .options klu bypass=1
+* Damp the trapezoidal rule: its ringing over a 2 ns step flipped latches with no input active.
+.options xmu=0.4
+* The default dynamic gmin stepping ends here in a false operating point with the latches at
+* mid-supply, which lets a transfer line pulse at the start; the fixed ladder finds the reset state.
+.options gminsteps=50
 
 .param alpha=30 per=1u
 .param rise1=0.3u rise2={0.3u + alpha/360*per}
@@ -31,25 +36,27 @@ vy2p y2p 0 0.9
 vy2n y2n 0 0.9
 vcm vcm 0 0.9
 
-xpg c1 c2 pd ready ib_seq bit strobe tt_pk1 tb_pk1 tt_tr1 tb_tr1 xf1 xfp1 xfn1
-+ tt_pk2 tb_pk2 tt_tr2 tb_tr2 xf2 xfp2 xfn2 chop_d chop_x rst cm_ph1 cm_ph2 tt_s2 tb_s2 xf_s2 dec rst_q
-+ vdd 0 phase_generator
+xpg c1 c2 pd ready ib_seq bit strobe
++ tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b
++ tt_pk2 tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b
++ chop_d chop_d_b chop_x chop_x_b rst rst_b cm_ph1 cm_ph2 tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b
++ dec rst_q vdd 0 phase_generator
 xq y1p y1n y2p y2n vcm dec rst_q bit strobe vdd 0 quantizer
 
 * switch-line loads, two tgates each
-xl1 tt_pk1 vdd 0 gload
-xl2 tb_pk1 vdd 0 gload
-xl3 tt_tr1 vdd 0 gload
-xl4 tb_tr1 vdd 0 gload
-xl5 xf1 vdd 0 gload
-xl6 tt_pk2 vdd 0 gload
-xl7 tb_pk2 vdd 0 gload
-xl8 tt_tr2 vdd 0 gload
-xl9 tb_tr2 vdd 0 gload
-xl10 xf2 vdd 0 gload
-.subckt gload en vdd vss
-xa a1 b1 en vdd vss tgate
-xb a2 b2 en vdd vss tgate
+xl1 tt_pk1 tt_pk1_b vdd 0 gload
+xl2 tb_pk1 tb_pk1_b vdd 0 gload
+xl3 tt_tr1 tt_tr1_b vdd 0 gload
+xl4 tb_tr1 tb_tr1_b vdd 0 gload
+xl5 xf1 xf1_b vdd 0 gload
+xl6 tt_pk2 tt_pk2_b vdd 0 gload
+xl7 tb_pk2 tb_pk2_b vdd 0 gload
+xl8 tt_tr2 tt_tr2_b vdd 0 gload
+xl9 tb_tr2 tb_tr2_b vdd 0 gload
+xl10 xf2 xf2_b vdd 0 gload
+.subckt gload en enb vdd vss
+xa a1 b1 en enb vdd vss tgate
+xb a2 b2 en enb vdd vss tgate
 .ends gload
 
 .control

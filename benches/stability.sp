@@ -38,17 +38,37 @@ vtt_s2 tt_s2 0 {vdd}
 vtb_s2 tb_s2 0 {vdd}
 vxf_s2 xf_s2 0 0
 
+* complement lines
+brst_b rst_b 0 v={vdd}-v(rst)
+btt_pk1_b tt_pk1_b 0 v={vdd}-v(tt_pk1)
+btb_pk1_b tb_pk1_b 0 v={vdd}-v(tb_pk1)
+btt_tr1_b tt_tr1_b 0 v={vdd}-v(tt_tr1)
+btb_tr1_b tb_tr1_b 0 v={vdd}-v(tb_tr1)
+bxf1_b xf1_b 0 v={vdd}-v(xf1)
+bxfp1_b xfp1_b 0 v={vdd}-v(xfp1)
+btt_pk2_b tt_pk2_b 0 v={vdd}-v(tt_pk2)
+btb_pk2_b tb_pk2_b 0 v={vdd}-v(tb_pk2)
+btt_tr2_b tt_tr2_b 0 v={vdd}-v(tt_tr2)
+btb_tr2_b tb_tr2_b 0 v={vdd}-v(tb_tr2)
+bchop_d_b chop_d_b 0 v={vdd}-v(chop_d)
+bchop_x_b chop_x_b 0 v={vdd}-v(chop_x)
+btt_s2_b tt_s2_b 0 v={vdd}-v(tt_s2)
+btb_s2_b tb_s2_b 0 v={vdd}-v(tb_s2)
+bxf_s2_b xf_s2_b 0 v={vdd}-v(xf_s2)
+
 * first integrator with a probe in its CMFB loop
 xota1 vdd 0 ota1_inp ota1_inn ota1_outp ota1_outn vcm_out ib1 pd rst cm_ph1 cm_ph2 cm1_sense cm1_gate ota
 xnetwork1 vdd 0 in1 in2 vcm_in1 vcm_in2 y1p y1n sum1_a sum1_b ota1_inp ota1_inn ota1_outp ota1_outn
-+ tt_pk1 tb_pk1 tt_tr1 tb_tr1 xf1 xfp1 0 tt_pk2 tb_pk2 tt_tr2 tb_tr2 0 0 0 chop_d chop_x rst
-+ int1_network
++ tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b 0 vdd tt_pk2
++ tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b 0 vdd 0 vdd 0 vdd chop_d chop_d_b chop_x
++ chop_x_b rst rst_b int1_network
 vprobe_cm1 cm1_sense cm1_gate dc 0 ac 0
 iprobe_cm1 0 cm1_gate dc 0 ac 0
 
 * second integrator with probes at its OTA outputs and in its CMFB loop
 xota2 vdd 0 sum2_b sum2_a drive2_p drive2_n vcm_out ib2 pd rst cm_ph1 cm_ph2 cm2_sense cm2_gate ota
-xnetwork2 vdd 0 y1p y1n vcm_out y2p y2n sum2_a sum2_b tt_s2 tb_s2 xf_s2 rst int2_network
+xnetwork2 vdd 0 y1p y1n vcm_out y2p y2n sum2_a sum2_b tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b rst
++ rst_b int2_network
 vprobe2_p drive2_p y2p dc 0 ac 0
 vprobe2_n drive2_n y2n dc 0 ac 0
 iprobe2_p 0 y2p dc 0 ac 0
@@ -70,14 +90,14 @@ bservo2 servo2 0 v = 0.3 + 0.6*(1 + tanh(100*((v(drive2_p) + v(drive2_n))/2 - v(
 lservo2 servo2 cm2_gate 1e12
 
 * quantizer summing loads
-xloadq1_p y1p sq1_p vdd vdd 0 tgate
-xloadq1_n y1n sq1_n vdd vdd 0 tgate
+xloadq1_p y1p sq1_p vdd 0 vdd 0 tgate
+xloadq1_n y1n sq1_n vdd 0 vdd 0 tgate
 xcq1_p vcm_out sq1_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcq1_n vcm_out sq1_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 cbpq1_p sq1_p 0 8f
 cbpq1_n sq1_n 0 8f
-xloadq2_p y2p sq2_p vdd vdd 0 tgate
-xloadq2_n y2n sq2_n vdd vdd 0 tgate
+xloadq2_p y2p sq2_p vdd 0 vdd 0 tgate
+xloadq2_n y2n sq2_n vdd 0 vdd 0 tgate
 xcq2_p vcm_out sq2_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcq2_n vcm_out sq2_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 cbpq2_p sq2_p 0 8f

@@ -10,6 +10,8 @@
 * pass inside one step; make cap-check tests a larger cap against half of it.
 .param tmax=2n
 .options klu bypass=1
+* Damp the trapezoidal rule: its ringing over a 2 ns step flipped latches with no input active.
+.options xmu=0.4
 
 xdut vdd 0 in1 in2 pd bit strobe nenro_core
 

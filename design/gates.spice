@@ -69,16 +69,119 @@ xp3 y c m2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.5
 cw y vss 1f
 .ends nor3
 
+.subckt nor4 a b c d y vdd vss
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xn4 y d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp3 m3 c m2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp4 y d m3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+cw y vss 1f
+.ends nor4
+
+* y = not (a and b or c)
+.subckt aoi21 a b c y vdd vss
+xn1 y a m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn2 m b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp1 k a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp2 k b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp3 y c k vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+cw y vss 1f
+.ends aoi21
+
+* Set-reset latch of two nand gates, both inputs active low; set wins when both are low
+.subckt nlatch sb rb q qb vdd vss
+x1 sb qb q vdd vss nand2
+x2 rb q qb vdd vss nand2
+* 10 fF on each state node, so the gates it drives cannot couple it over, in silicon or within
+* one step of the solver
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+.ends nlatch
+
+* Ramp timer: expires 100 ns after runb falls at the sequencer's 2 uA, clears at once when it rises
+.subckt tmr runb exp expb vbp vdd vss
+* matched to the 2/2 diode pfet, so the ramp current equals the bias current
+xps s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpsw n runb s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xndis n runb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 0.22 pF to the first inverter's threshold
+xc n vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+cw n vss 3f
+* long first inverter limits crowbar current on the ramp
+xn1 expb n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp1 expb n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* pulls the ramp up once it crosses, so the output switches in one fast edge
+xfb n expb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+x2 expb exp vdd vss inv
+.ends tmr
+
+* Ramp timer as tmr, about 240 ns
+.subckt tmrl runb exp expb vbp vdd vss
+xps s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpsw n runb s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xndis n runb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 0.62 pF, 2.8 times the short timer
+xc n vss sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+cw n vss 3f
+xn1 expb n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp1 expb n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* pulls the ramp up once it crosses, so the output switches in one fast edge
+xfb n expb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+x2 expb exp vdd vss inv
+.ends tmrl
+
+* Buffer whose output falls a few nanoseconds after its input and rises at once
+.subckt lagf a y yb vdd vss
+xn m a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* weak long pfet charges m slowly
+xp m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xc m vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+x2 m y vdd vss inv
+* finishes the slow edge once the output starts to fall
+xfb m y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+x3 y yb vdd vss inv
+.ends lagf
+
+* Buffer whose output rises a few nanoseconds after its input and falls at once
+.subckt lagr a y yb vdd vss
+* weak long nfet discharges m slowly
+xn m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp m a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xc m vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+x2 m y vdd vss inv
+* finishes the slow edge once the output starts to rise
+xfb m y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+x3 y yb vdd vss inv
+.ends lagr
+
+* Line driver with both polarities whose output falls a few nanoseconds late, for bottom-plate lines
+.subckt drv2l a y yb vdd vss
+xlag a k kb vdd vss lagf
+xdrv k y yb vdd vss drv2
+.ends drv2l
+
 * Set-reset latch of two nor gates; reset wins when both are high
 .subckt latch s r q qb vdd vss
 x1 r qb q vdd vss nor2
 x2 s q qb vdd vss nor2
+* 10 fF on each state node, so the gates it drives cannot couple it over, in silicon or within
+* one step of the solver
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 .ends latch
 
 * Set-reset latch with two reset inputs; reset wins
 .subckt latch2 s r1 r2 q qb vdd vss
 x1 r1 r2 qb q vdd vss nor3
 x2 s q qb vdd vss nor2
+* 10 fF on each state node, so the gates it drives cannot couple it over, in silicon or within
+* one step of the solver
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 .ends latch2
 
 * Symmetric long delay, about 100 ns on both edges; vbp and vbn carry the sequencer's bias current
@@ -114,33 +217,3 @@ xb2 f1b g1 vdd vss inv
 xb3 f2 f2b vdd vss inv
 xb4 f2b g2 vdd vss inv
 .ends mutex
-
-* Short delay, about 9 ns both edges, from an RC on poly and MIM
-.subckt dly a y vdd vss
-x1 a m vdd vss inv
-* 128 kOhm: 380 squares of high-resistance poly; every pulse made from this delay lasts at
-* least two of the 4 ns steps that the whole-circuit benches allow
-xr m n vss sky130_fd_pr__res_high_po w=0.35 l=126
-* 100 fF
-xc n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* wire load
-cw n vss 2f
-x2 n y vdd vss inv
-.ends dly
-
-* Long delay on rising edges only, falls at once; vbp mirrors the sequencer's bias current
-.subckt dlyl a y vbp vdd vss
-x0 a ab vdd vss inv
-* matched to the 2/2 diode pfet, so the ramp current equals the bias current
-xps s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpsw n ab s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xndis n ab vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 0.22 pF gives 100 ns at 2 uA to mid-supply
-xc n vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-* wire load
-cw n vss 3f
-* long first inverter limits crowbar current on the slow ramp
-xn1 m n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xp1 m n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-x2 m y vdd vss inv
-.ends dlyl

@@ -1,6 +1,7 @@
 * Second integrator
 
-.subckt int2_network vdd vss y1p y1n vcm_out y2p y2n sum_a sum_b tt_s2 tb_s2 xf_s2 rst
+.subckt int2_network vdd vss y1p y1n vcm_out y2p y2n sum_a sum_b tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2
++ xf_s2_b rst rst_b
 
 * sampling capacitors, 1 pF each
 * two 0.5 pF units, the unit of the integration caps
@@ -11,15 +12,15 @@ xcs_n_1 ts_n bs_n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcs_n_2 ts_n bs_n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * sampling of y1
-xts_p ts_p vcm_out tt_s2 vdd vss tgate
-xts_n ts_n vcm_out tt_s2 vdd vss tgate
-xbs_p bs_p y1p tb_s2 vdd vss tgate
-xbs_n bs_n y1n tb_s2 vdd vss tgate
+xts_p ts_p vcm_out tt_s2 tt_s2_b vdd vss tgate
+xts_n ts_n vcm_out tt_s2 tt_s2_b vdd vss tgate
+xbs_p bs_p y1p tb_s2 tb_s2_b vdd vss tgate
+xbs_n bs_n y1n tb_s2 tb_s2_b vdd vss tgate
 
 * transfer
-xxs_p ts_p sum_a xf_s2 vdd vss tgate
-xxs_n ts_n sum_b xf_s2 vdd vss tgate
-xxs_sh bs_p bs_n xf_s2 vdd vss tgate
+xxs_p ts_p sum_a xf_s2 xf_s2_b vdd vss tgate
+xxs_n ts_n sum_b xf_s2 xf_s2_b vdd vss tgate
+xxs_sh bs_p bs_n xf_s2 xf_s2_b vdd vss tgate
 
 * integration capacitors, 2 pF each
 * four units, bottom plates on the driven output
@@ -40,8 +41,8 @@ xcomp_p y2p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ one 0.5 pF unit
 xcomp_n y2n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ matched to xcomp_p
 
 * reset
-xrst_p y2p sum_a rst vdd vss tgate
-xrst_n y2n sum_b rst vdd vss tgate
+xrst_p y2p sum_a rst rst_b vdd vss tgate
+xrst_n y2n sum_b rst rst_b vdd vss tgate
 
 * MIM bottom plates, 3 % of each
 cbp_bs_p bs_p vss 30f
@@ -60,9 +61,11 @@ cw_y2p y2p vss 5f
 cw_y2n y2n vss 5f
 .ends int2_network
 
-.subckt integrator2 vdd vss y1p y1n vcm_out ib pd y2p y2n tt_s2 tb_s2 xf_s2 rst cm_ph1 cm_ph2
+.subckt integrator2 vdd vss y1p y1n vcm_out ib pd y2p y2n tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b
++ rst rst_b cm_ph1 cm_ph2
 * sum_a integrates onto y2p, so it drives the inverting input
 * The network is a subcircuit of its own so that a loop bench can open it at the OTA outputs.
 xota vdd vss sum_b sum_a y2p y2n vcm_out ib pd rst cm_ph1 cm_ph2 cmfb cmfb ota
-xnetwork vdd vss y1p y1n vcm_out y2p y2n sum_a sum_b tt_s2 tb_s2 xf_s2 rst int2_network
+xnetwork vdd vss y1p y1n vcm_out y2p y2n sum_a sum_b tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b rst
++ rst_b int2_network
 .ends integrator2

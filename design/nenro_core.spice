@@ -11,15 +11,18 @@ xdet2 vdd vss in2 c2 ib_det2 vref2 pd peak_detector
 
 * sequencer
 xseq c1 c2 pd ready ib_seq bit strobe
-+ tt_pk1 tb_pk1 tt_tr1 tb_tr1 xf1 xfp1 xfn1
-+ tt_pk2 tb_pk2 tt_tr2 tb_tr2 xf2 xfp2 xfn2
-+ chop_d chop_x rst cm_ph1 cm_ph2 tt_s2 tb_s2 xf_s2 dec rst_q vdd vss phase_generator
++ tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b
++ tt_pk2 tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b
++ chop_d chop_d_b chop_x chop_x_b rst rst_b cm_ph1 cm_ph2 tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b
++ dec rst_q vdd vss phase_generator
 
 * loop filter
-xint1 vdd vss in1 in2 vcm_in1 vcm_in2 vcm_out ib_ota1 pd y1p y1n
-+ tt_pk1 tb_pk1 tt_tr1 tb_tr1 xf1 xfp1 xfn1 tt_pk2 tb_pk2 tt_tr2 tb_tr2 xf2 xfp2 xfn2
-+ chop_d chop_x rst cm_ph1 cm_ph2 integrator1
-xint2 vdd vss y1p y1n vcm_out ib_ota2 pd y2p y2n tt_s2 tb_s2 xf_s2 rst cm_ph1 cm_ph2 integrator2
+xint1 vdd vss in1 in2 vcm_in1 vcm_in2 vcm_out ib_ota1 pd y1p y1n tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b
++ tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b tt_pk2 tt_pk2_b tb_pk2 tb_pk2_b
++ tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b chop_d chop_d_b chop_x chop_x_b
++ rst rst_b cm_ph1 cm_ph2 integrator1
+xint2 vdd vss y1p y1n vcm_out ib_ota2 pd y2p y2n tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b rst rst_b
++ cm_ph1 cm_ph2 integrator2
 
 * quantizer
 xquant y1p y1n y2p y2n vcm_out dec rst_q bit strobe vdd vss quantizer
@@ -47,6 +50,27 @@ cw19 cm_ph2 vss 20f
 cw20 tt_s2 vss 10f
 cw21 tb_s2 vss 10f
 cw22 xf_s2 vss 10f
+* wire load, complement lines beside them
+cw31 tt_pk1_b vss 20f
+cw32 tb_pk1_b vss 20f
+cw33 tt_tr1_b vss 20f
+cw34 tb_tr1_b vss 20f
+cw35 xf1_b vss 20f
+cw36 xfp1_b vss 20f
+cw37 xfn1_b vss 20f
+cw38 tt_pk2_b vss 20f
+cw39 tb_pk2_b vss 20f
+cw40 tt_tr2_b vss 20f
+cw41 tb_tr2_b vss 20f
+cw42 xf2_b vss 20f
+cw43 xfp2_b vss 20f
+cw44 xfn2_b vss 20f
+cw45 chop_d_b vss 20f
+cw46 chop_x_b vss 20f
+cw47 rst_b vss 20f
+cw48 tt_s2_b vss 10f
+cw49 tb_s2_b vss 10f
+cw50 xf_s2_b vss 10f
 * wire load, analog nets between blocks
 cw23 c1 vss 5f
 cw24 c2 vss 5f

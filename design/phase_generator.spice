@@ -1,74 +1,101 @@
 * Nenro sequencer
 
-* One channel: pair capture, switch lines, transfer timer, retrack and blanking
-.subckt pg_channel c rin vbp vbn g run_d xfz_other busy_other clr bit bitb
-+ q done xfz busy tt_pk tb_pk tt_tr tb_tr xf xfp xfn vdd vss
+* One channel: capture, pair hold, request, transfer and retrack
+.subckt pg_channel c rin vbp vbn g wexp clr bit rb_other busy q x d db rb xs
++ tt_pk tt_pk_b tb_pk tb_pk_b tt_tr tt_tr_b tb_tr tb_tr_b xf xf_b xfp xfp_b xfn xfn_b vdd vss
 
-* a peak needs the comparator high first, a trough needs a peak held for one delay; nothing
-* is taken while blanked
 xcb c cb vdd vss inv
-xsa cb blank seta vdd vss nor2
-xsp armb c blank setp vdd vss nor3
-xpdb pdel pdelb vdd vss inv
-xsr pdelb cb blank setr vdd vss nor3
-* the arm clears one delay after the peak, so the peak capture never races it
-xla seta pdel rin arm armb vdd vss latch2
 
-* pair latches, cleared while the transfer timer has expired, on a drop and in reset
-xrpn wdone drop rin rpn vdd vss nor3
-xrp rpn rp vdd vss inv
-xlp setp rp p pb vdd vss latch
-xlr setr rp r rb vdd vss latch
-
-* bottom plates open one delay after the top plates, the transfer one delay later
-xpd p pdel vdd vss dly
-xrd r rdel vdd vss dly
-xrdd rdel rdel2 vdd vss dly
-
-* transfer after the grant, the integrator release and the end of the other channel's transfer
-xxfa g rdel2 run_d xfa vdd vss nand3
-xxf xfa xfz_other xf vdd vss nor2
-xxfb xf xfb vdd vss inv
-xxfpn xfb bitb xfp vdd vss nor2
-xxfnn xfb bit xfn vdd vss nor2
-
-* transfer held one delay longer on its fall, so tracking restarts after it
-xxfd xf xfd vdd vss dly
-xxfzb xf xfd xfzb vdd vss nor2
-xxfz xfzb xfz vdd vss inv
-
-* tracking lines
-xttpk p xfz tt_pk vdd vss nor2
-xtbpk pdel xfz tb_pk vdd vss nor2
-xtttr r xfz tt_tr vdd vss nor2
-xtbtr rdel xfz tb_tr vdd vss nor2
-
-* request while a pair is held and the channel has not transferred in this cycle
-xq rb done q vdd vss nor2
-
-* transfer timer and done latch; the timer runs on the extended line, so its output
-* outlasts the transfer by one delay
-xw xfz wdone vbp vdd vss dlyl
-xld wdone clr rin done doneb vdd vss latch2
-
-* drop a new pair that would wait on a channel with nothing under way
-xdrop rb doneb busy_other drop vdd vss nor3
-
-* blanking for one long delay after each capture of a peak and each retrack
+* blank for 100 ns after each peak capture and each retrack
 xpdl p pdl pdlb vbp vbn rin vdd vss dlys
-xbl1 p pdl both_low vdd vss nor2
-xbl2 pb pdlb both_high vdd vss nor2
-xbl both_low both_high blank vdd vss nor2
 
-* busy for the other channel's drop rule
-xbusyn r xfz done busyn vdd vss nor3
-xbusy busyn busy vdd vss inv
+* Arm once the comparator is high after the blank, so a peak is always taken on a falling edge.
+* The arm clears from the delayed peak line, so no step of the solver can clear it first.
+xseta cb pdl p seta vdd vss nor3
+xla seta pdl rin arm armb vdd vss latch2
+
+* peak capture
+xsetp c armb pdl setp vdd vss nor3
+xlp setp rt rin p pb vdd vss latch2
+
+* trough capture, once the peak has been held through its blank; the pair clears with the peak
+xsetr c p pdl setrb vdd vss nand3
+xlr setrb p r rb vdd vss nlatch
+
+* retrack timer from the trough capture
+xtrt rb bexp bexpb vbp vdd vss tmrl
+
+* Pair used, from a few nanoseconds into the transfer until the blank after its retrack ends.
+* Set late, so the request holds the grant until the transfer latch has settled.
+xlu xd pdlb u ub vdd vss latch
+
+* Transferred in this cycle. Set from the held transfer line, so it never rises before the
+* decision gate sees the transfer.
+xld xs clr rin d db vdd vss latch2
+
+* request, while the other channel is idle and no strobe runs
+xq rb u d busy q vdd vss nor4
+
+* transfer from the grant until the shared timer expires
+xlx g wexp rin x xb vdd vss latch2
+
+* Transfer switches close a few nanoseconds after the grant, so the integrators' reset and
+* the other channel's transfer switches are open first.
+xxd x xd xdb vdd vss lagr
+
+* transfer line held a few nanoseconds, so no switch closes onto a transfer still opening
+xxs x xs xsb vdd vss lagf
+
+* Retrack at the timer once the own transfer is over, or drop a pair that would wait on a
+* channel with nothing under way. The retrack holds through the blank that follows it, so
+* no step of the solver can end it before the peak latch has cleared.
+xkeep d rb_other u keepb vdd vss aoi21
+xsetrt bexpb xs keepb setrt vdd vss nor3
+xlrt setrt pdlb rt rtb vdd vss latch
+
+* feedback pair polarity
+xxfp xd bit xfpb vdd vss nand2
+xxfn xdb bit xfni vdd vss nor2
+
+* line drivers
+xdttpk pb tt_pk tt_pk_b vdd vss drv2
+xdtbpk pb tb_pk tb_pk_b vdd vss drv2l
+xdtttr rb tt_tr tt_tr_b vdd vss drv2
+xdtbtr rb tb_tr tb_tr_b vdd vss drv2l
+xdxf xd xf xf_b vdd vss drv2
+xdxfp xfpb xfp_b xfp vdd vss drv2
+xdxfn xfni xfn xfn_b vdd vss drv2
 .ends pg_channel
 
+* Toggle of two clocked transmission-gate latches, the master open while mclk is high and the
+* slave while sclk is high; the two clocks never overlap
+.subckt toggle mclk mclkb sclk sclkb q qb vdd vss
+
+* master takes the inverse of q
+xm1n qb mclk ma vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xm1p qb mclkb ma vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xm2 ma mb vdd vss inv
+xm3 mb mk vdd vss inv
+xm4n mk mclkb ma vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xm4p mk mclk ma vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* storage nodes held as the latches' are
+xcma ma vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+
+* slave passes it on
+xs1n mk sclk q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xs1p mk sclkb q vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs2 q qb vdd vss inv
+xs3 qb qk vdd vss inv
+xs4n qk sclkb q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xs4p qk sclk q vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+.ends toggle
+
 .subckt phase_generator c1 c2 pd ready ib_seq bit strobe
-+ tt_pk1 tb_pk1 tt_tr1 tb_tr1 xf1 xfp1 xfn1
-+ tt_pk2 tb_pk2 tt_tr2 tb_tr2 xf2 xfp2 xfn2
-+ chop_d chop_x rst cm_ph1 cm_ph2 tt_s2 tb_s2 xf_s2 dec rst_q vdd vss
++ tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b
++ tt_pk2 tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b
++ chop_d chop_d_b chop_x chop_x_b rst rst_b cm_ph1 cm_ph2 tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b
++ dec rst_q vdd vss
 
 * reset while powered down or while the bias is not ready
 xreadyb ready readyb vdd vss inv
@@ -76,7 +103,7 @@ xrinn pd readyb rinn vdd vss nor2
 xrin rinn rin vdd vss inv
 xrq rinn rst_q vdd vss inv
 
-* delay-cell bias; long devices match the delay cells' sources
+* timer bias; long devices match the timers' sources
 xdiode ib_seq ib_seq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmirror vbn ib_seq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -88,76 +115,68 @@ xoffn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.
 cwp ib_seq vss 10f
 cwn vbn vss 10f
 
-xbitb bit bitb vdd vss inv
-
 * channels
-xch1 c1 rin ib_seq vbn g1 run_d xfz2 busy2 clr bit bitb q1 done1 xfz1 busy1
-+ tt_pk1 tb_pk1 tt_tr1 tb_tr1 xf1 xfp1 xfn1 vdd vss pg_channel
-xch2 c2 rin ib_seq vbn g2 run_d xfz1 busy1 clr bit bitb q2 done2 xfz2 busy2
-+ tt_pk2 tb_pk2 tt_tr2 tb_tr2 xf2 xfp2 xfn2 vdd vss pg_channel
+xch1 c1 rin ib_seq vbn g1 wexp clr bit rb2 busy1 q1 x1 d1 db1 rb1 xs1
++ tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b
++ vdd vss pg_channel
+xch2 c2 rin ib_seq vbn g2 wexp clr bit rb1 busy2 q2 x2 d2 db2 rb2 xs2
++ tt_pk2 tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b
++ vdd vss pg_channel
 
 * one transfer at a time
 xmutex q1 q2 g1 g2 vdd vss mutex
 
-* integrators leave reset at the first grant after enable
-xgany g1 g2 ganyn vdd vss nor2
-xlrun ganyn_b rin run runb vdd vss latch
-xganyb ganyn ganyn_b vdd vss inv
-xrund run run_d vdd vss dly
-xbrst runb rst vdd vss drv
+* Transfer timer, held through the gap after a transfer, so the transfer latch stays cleared
+* until it has settled.
+xxnone xs1 xs2 xnone vdd vss nor2
+xtw xnone wexp wexpb ib_seq vdd vss tmr
 
-* decide once both channels have transferred and neither transfer is still closing
-xbothn done1 done2 bothn vdd vss nand2
-xdec bothn xfz1 xfz2 dec vdd vss nor3
+* each channel's request waits for the other's transfer and its gap, and for the strobe
+xidle1 xs2 strobe idle1 vdd vss nor2
+xbusy1 idle1 busy1 vdd vss inv
+xidle2 xs1 strobe idle2 vdd vss nor2
+xbusy2 idle2 busy2 vdd vss inv
+xfree xs1 xs2 strobe freen vdd vss nor3
+xfreeb freen freeb vdd vss inv
 
-* chopper toggles on each strobe: a master latch follows the inverse state while the decision
-* runs before the strobe, and the chopper latch takes it over from one delay into the strobe
+* decide once both channels have transferred and the last gap is over
+xdec db1 db2 xs1 xs2 dec vdd vss nor4
+
+* cycle ends a few nanoseconds into the strobe, which then lasts until the quantizer resets
+xclr strobe clr clrb vdd vss lagr
+
+* integrators leave reset at the first transfer
+xlrun freeb rin run runb vdd vss latch
+xdrst runb rst rst_b vdd vss drv2
+
+* Chopper toggles once a decision: the master takes the new state while the decision runs,
+* the slave passes it on from a few nanoseconds into the strobe. Its lines never overlap.
 xdecb dec decb vdd vss inv
-xstrd strobe strobed vdd vss dly
-xtake strobe strobed taken vdd vss nand2
-xmset decb strobe chopq mset vdd vss nor3
-xmrst decb strobe chopqb mrst vdd vss nor3
-xlm mset mrst rin chopm chopmb vdd vss latch2
-xsset taken chopmb sset vdd vss nor2
-xsrst taken chopm srst vdd vss nor2
-xls sset srst rin chopq chopqb vdd vss latch2
+xmopen decb strobe mopen vdd vss nor2
+xmopenb mopen mopenb vdd vss inv
+xtog mopen mopenb clr clrb chq chqb vdd vss toggle
+xchd chq chop_x chdi vdd vss nor2
+xchx chqb chop_d chxi vdd vss nor2
+xdchd chdi chop_d chop_d_b vdd vss drv2
+xdchx chxi chop_x chop_x_b vdd vss drv2
 
-* chopper lines never overlap
-xchd chopqb xdly chdi vdd vss nor2
-xchx chopq ddly chxi vdd vss nor2
-xchdd chdi ddly vdd vss dly
-xchxd chxi xdly vdd vss dly
-xbchd chdi chop_d vdd vss drv
-xbchx chxi chop_x vdd vss drv
+* second integrator transfers for one timer period from the strobe
+xlw2 strobe w2exp rin ws2 ws2b vdd vss latch2
+* timer held through the gap after the transfer, as the first integrator's
+xtw2 ws2sb w2exp w2expb ib_seq vdd vss tmr
+xdxs2 ws2 xf_s2 xf_s2_b vdd vss drv2
+xws2s ws2 ws2s ws2sb vdd vss lagf
 
-* second integrator transfers for one timer period after the strobe
-xw2end ws2 w2done ib_seq vdd vss dlyl
-xlw2 strobe w2done rin ws2 ws2b vdd vss latch2
-xbxfs2 ws2 xf_s2 vdd vss drv
-xws2d ws2 ws2d vdd vss dly
-xws2dd ws2d ws2dd vdd vss dly
-xws2ddd ws2dd ws2ddd vdd vss dly
-xws2d4 ws2ddd ws2d4 vdd vss dly
-
-* done latches clear for one delay, three delays after the strobe, once the chopper has settled
-xws2dddb ws2ddd ws2dddb vdd vss inv
-xclr ws2dddb ws2d4 clr vdd vss nor2
-
-* second integrator's sampling pair stays on y1 through the first integrator's transfers,
-* opens at the decision, and reconnects after its own transfer only while the first is idle
-xquiet xfz1 xfz2 dec quiet vdd vss nor3
-xfree ws2 ws2d free vdd vss nor2
-xreconn quiet free reconnb vdd vss nand2
-xreconnb reconnb reconn vdd vss inv
-xlconn reconn dec conn connb vdd vss latch
-xconnd conn connd vdd vss dly
-xtbs2n conn connd tbs2n vdd vss nor2
-xtbs2 tbs2n tb_s2 vdd vss inv
-xtts2 connb tt_s2 vdd vss inv
+* second integrator samples y1 from the end of its transfer, once the first is idle, until the
+* decision
+xsetc ws2s freeb dec setc vdd vss nor3
+xlconn setc dec conn connb vdd vss latch
+xdtts2 conn tt_s2 tt_s2_b vdd vss drv2
+xdtbs2 conn tb_s2 tb_s2_b vdd vss drv2l
 
 * common-mode feedback phases: ph1 during the second transfer and in reset, never overlapping ph2
-xcmx ws2b run cmx vdd vss nand2
-xcm1 cmxb cm_ph2 cm_ph1 vdd vss nor2
-xcm2 cmx cm_ph1 cm_ph2 vdd vss nor2
+xcmx ws2 runb cmx vdd vss nor2
 xcmxb cmx cmxb vdd vss inv
+xcm1 cmx cm_ph2 cm_ph1 vdd vss nor2
+xcm2 cmxb cm_ph1 cm_ph2 vdd vss nor2
 .ends phase_generator

@@ -4,8 +4,8 @@
 * long tail keeps the peak current near 40 uA
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * input pair, wide and longer than minimum for offset
-xin1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xin2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xin1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xin2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * cross-coupled pair
 xn3 on op x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xn4 op on x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -37,15 +37,15 @@ cw y vss 1f
 
 * decide sequence: top plates open, bottom plates open, bottom plates shared, comparator fires
 xdecb dec decb vdd vss inv
-xd1 dec d1 vdd vss dly
-xd2 d1 d2 vdd vss dly
-xd3 d2 d3 vdd vss dly
-xttop decb ttop vdd vss drv
-xd1b d1 d1b vdd vss inv
-xtbot d1b tbot vdd vss drv
+xd1 dec d1 d1b vdd vss lagr
+xd2 d1 d2 d2b vdd vss lagr
+xd3 d2 d3 d3b vdd vss lagr
+xttop decb ttop ttop_b vdd vss drv2
+xtbot d1b tbot tbot_b vdd vss drv2
 * sharing ends as soon as dec falls, before the bottom plates reconnect
 xsharen d2 dec sharen vdd vss nand2
-xshare sharen share vdd vss inv
+* driven from sharen, so share is its inverted output
+xshare sharen share_b share vdd vss drv2
 xclkn d3 dec clkn vdd vss nand2
 xclki clkn clki vdd vss inv
 xclk clki clk vdd vss drv
@@ -62,14 +62,14 @@ cb1n b1n vss 7.5f
 cb2n b2n vss 7.5f
 
 * switches
-xstp sp vcm ttop vdd vss tgate
-xstn sn vcm ttop vdd vss tgate
-xsb1p b1p y1p tbot vdd vss tgate
-xsb2p b2p y2p tbot vdd vss tgate
-xsb1n b1n y1n tbot vdd vss tgate
-xsb2n b2n y2n tbot vdd vss tgate
-xsh1 b1p b1n share vdd vss tgate
-xsh2 b2p b2n share vdd vss tgate
+xstp sp vcm ttop ttop_b vdd vss tgate
+xstn sn vcm ttop ttop_b vdd vss tgate
+xsb1p b1p y1p tbot tbot_b vdd vss tgate
+xsb2p b2p y2p tbot tbot_b vdd vss tgate
+xsb1n b1n y1n tbot tbot_b vdd vss tgate
+xsb2n b2n y2n tbot tbot_b vdd vss tgate
+xsh1 b1p b1n share share_b vdd vss tgate
+xsh2 b2p b2n share share_b vdd vss tgate
 
 * comparator; sharing gives sp - sn = -k (y1 + y2), so op falls for d = +1
 xsa sp sn clk op on vdd vss strongarm
@@ -83,7 +83,7 @@ xbit q bit vdd vss drv
 * strobe rises one delay after the decision and falls with the comparator's reset
 xdonen opfell onfell donen vdd vss nor2
 xdone donen done vdd vss inv
-xdd done dd vdd vss dly
+xdd done dd ddb vdd vss lagr
 xstbn done dd stbn vdd vss nand2
 xstbi stbn stbi vdd vss inv
 xstb stbi strobe vdd vss drv
