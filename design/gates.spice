@@ -119,6 +119,21 @@ xfb n expb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1
 x2 expb exp vdd vss inv
 .ends tmr
 
+* Ramp timer as tmr, with its ramp held at zero by off, for a timer whose run input is low in
+* reset while its bias is off
+.subckt tmro runb exp expb vbp off vdd vss
+xps s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpsw n runb s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xndis n runb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoff n off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xc n vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+cw n vss 3f
+xn1 expb n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp1 expb n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfb n expb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+x2 expb exp vdd vss inv
+.ends tmro
+
 * Ramp timer as tmr, about 240 ns
 .subckt tmrl runb exp expb vbp vdd vss
 xps s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -153,8 +168,6 @@ xn m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd
 xp m a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xc m vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 x2 m y vdd vss inv
-* finishes the slow edge once the output starts to rise
-xfb m y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 x3 y yb vdd vss inv
 .ends lagr
 
@@ -183,25 +196,6 @@ x2 s q qb vdd vss nor2
 xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 .ends latch2
-
-* Symmetric long delay, about 100 ns on both edges; vbp and vbn carry the sequencer's bias current
-.subckt dlys a y yb vbp vbn off vdd vss
-* sources matched to the 2/2 diodes
-xps s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpsw n a s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnsw n a t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xns t vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 0.22 pF gives 100 ns at 2 uA for half the supply
-xc n vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-* wire load
-cw n vss 3f
-* holds the ramp node low while the bias is off, where it would float to mid-supply
-xoff n off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* long first inverter limits crowbar current on the slow ramp
-xn1 y n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xp1 y n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-x2 y yb vdd vss inv
-.ends dlys
 
 * Two-way mutual exclusion element with metastability filter
 .subckt mutex r1 r2 g1 g2 vdd vss

@@ -1,25 +1,28 @@
 * Nenro sequencer
 
 * One channel: capture, pair hold, request, transfer and retrack
-.subckt pg_channel c rin vbp vbn g wexp clr bit rb_other busy q x d db rb xs
+.subckt pg_channel c rin vbp g wexp clr bit rb_other busy q x d db rb xs
 + tt_pk tt_pk_b tb_pk tb_pk_b tt_tr tt_tr_b tb_tr tb_tr_b xf xf_b xfp xfp_b xfn xfn_b vdd vss
 
 xcb c cb vdd vss inv
 
-* blank for 100 ns after each peak capture and each retrack
-xpdl p pdl pdlb vbp vbn rin vdd vss dlys
+* Blank for 100 ns after each peak capture and each retrack. Each blank has its own timer that
+* starts from zero, so a capture right at the end of a blank still gets a whole blank.
+xtheld pb held heldb vbp vdd vss tmr
+xtsettled p settled settledb vbp rin vdd vss tmro
 
 * Arm once the comparator is high after the blank, so a peak is always taken on a falling edge.
-* The arm clears from the delayed peak line, so no step of the solver can clear it first.
-xseta cb pdl p seta vdd vss nor3
-xla seta pdl rin arm armb vdd vss latch2
+* The arm clears once the peak has been held for its blank, so no step of the solver can clear
+* it first.
+xseta cb settledb p seta vdd vss nor3
+xla seta held rin arm armb vdd vss latch2
 
 * peak capture
-xsetp c armb pdl setp vdd vss nor3
+xsetp c armb settledb setp vdd vss nor3
 xlp setp rt rin p pb vdd vss latch2
 
 * trough capture, once the peak has been held through its blank; the pair clears with the peak
-xsetr c p pdl setrb vdd vss nand3
+xsetr c p held setrb vdd vss nand3
 xlr setrb p r rb vdd vss nlatch
 
 * retrack timer from the trough capture
@@ -27,7 +30,7 @@ xtrt rb bexp bexpb vbp vdd vss tmrl
 
 * Pair used, from a few nanoseconds into the transfer until the blank after its retrack ends.
 * Set late, so the request holds the grant until the transfer latch has settled.
-xlu xd pdlb u ub vdd vss latch
+xlu xd settled u ub vdd vss latch
 
 * Transferred in this cycle. Set from the held transfer line, so it never rises before the
 * decision gate sees the transfer.
@@ -51,7 +54,7 @@ xxs x xs xsb vdd vss lagf
 * no step of the solver can end it before the peak latch has cleared.
 xkeep d rb_other u keepb vdd vss aoi21
 xsetrt bexpb xs keepb setrt vdd vss nor3
-xlrt setrt pdlb rt rtb vdd vss latch
+xlrt setrt settled rt rtb vdd vss latch
 
 * feedback pair polarity
 xxfp xd bit xfpb vdd vss nand2
@@ -105,21 +108,17 @@ xrq rinn rst_q vdd vss inv
 
 * timer bias; long devices match the timers' sources
 xdiode ib_seq ib_seq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmirror vbn ib_seq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * hold the bias lines off when powered down
 xpdb pd pdb vdd vss inv
 xoffp ib_seq pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xoffn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * wire load
 cwp ib_seq vss 10f
-cwn vbn vss 10f
 
 * channels
-xch1 c1 rin ib_seq vbn g1 wexp clr bit rb2 busy1 q1 x1 d1 db1 rb1 xs1
+xch1 c1 rin ib_seq g1 wexp clr bit rb2 busy1 q1 x1 d1 db1 rb1 xs1
 + tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b
 + vdd vss pg_channel
-xch2 c2 rin ib_seq vbn g2 wexp clr bit rb1 busy2 q2 x2 d2 db2 rb2 xs2
+xch2 c2 rin ib_seq g2 wexp clr bit rb1 busy2 q2 x2 d2 db2 rb2 xs2
 + tt_pk2 tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b
 + vdd vss pg_channel
 

@@ -116,6 +116,47 @@ Power-down current 8.2 uA at the fast corner
    the master latch clears in reset. The whole circuit now draws 0.10 uA powered down at
    the fast corner.
 
+Redesigned sequencer lost its retrack inside one step
+   The redesigned sequencer first ended its retrack when the pair-used latch cleared, and
+   that latch was cleared by the peak latch the retrack resets. In the sequencer bench at
+   typical a 2 ns step took the timer's edge, and at its end the pair-used latch had cleared
+   while the peak latch had not, so the pair was transferred twice. chgtol = 1e-16 did not
+   help. Fix: a retrack latch that holds until the blank after the retrack has run, and the
+   pair-used and arm latches clear from the 100 ns delayed peak line, so every loop of set
+   and clear runs through a node that no single step can move.
+
+Trapezoidal ringing flipped latches
+   With the loops above closed through slow nodes, the plain trapezoidal rule still rang on
+   the logic nodes for a few steps after an edge (plus and minus 60 mV, alternating), and in
+   the sequencer bench a transfer latch set itself with its grant low. Gear integration and
+   the damped trapezoidal rule (xmu = 0.4) both ran the case clean; the damped rule took 46 s
+   against 43 s plain and 64 s for gear on the same 6.2 us whole-circuit run. Fix: the whole
+   circuit and sequencer decks set xmu = 0.4.
+
+Latches flipped by the gates they drive
+   In a 22 us whole-circuit run at typical the pair-used latch of channel 2 set with its
+   input low in the step where its request gate switched, so channel 2 lost a transfer.
+   Fix: 10 fF of MIM on every latch's state nodes. The same run is then clean at a 2 ns cap
+   (15,852 points, 217 s). At a 4 ns cap a done latch still set itself, and at 8 ns strobes
+   went missing, so the step cap stays at 2 ns.
+
+A line driver's output tied to its input
+   The xfn gate output and the xfn line had one net name, so the feedback pair of a channel
+   never reached the summing node at d = -1, and the 40-decision run gave a mean of 0.15
+   against 0.60 replayed. Fix: the gate output is renamed.
+
+False operating point in the sequencer bench
+   ngspice's dynamic gmin stepping failed on the sequencer bench and its true gmin stepping
+   ended with the logic at mid-supply (the reset line at 0.56 V with pd high), so both
+   transfer lines pulsed at the start and every run counted one bad decision. Fix: the bench
+   sets gminsteps = 50, whose fixed ladder finds the reset state. The whole-circuit decks'
+   operating point was found correct and is left at the default.
+
+StrongARM offset past 20 mV with the new switch lines
+   With both gate polarities driven by the line driver, the top-plate switches' charge
+   injection into the comparator inputs changed, and the 3 sigma offset of 20 samples at
+   typical went from 19.65 to 20.59 mV. Fix: an 8 um input pair (4 um before).
+
 Blocks
 ------
 
