@@ -80,10 +80,10 @@ xdut vdd 0 in1 in2 vcm_in1 vcm_in2 vcm_out ib pd y1p y1n tt_pk1 tt_pk1_b tb_pk1 
 + rst_b cm_ph1 cm_ph2 integrator1
 
 * integrator2 sampling load
-xload2_bp y1p s2_bp vdd 0 vdd 0 tgate
-xload2_bn y1n s2_bn vdd 0 vdd 0 tgate
-xload2_tp s2_tp vcm_out vdd 0 vdd 0 tgate
-xload2_tn s2_tn vcm_out vdd 0 vdd 0 tgate
+xload2_bp y1p s2_bp vdd 0 vdd 0 tgate_small
+xload2_bn y1n s2_bn vdd 0 vdd 0 tgate_small
+xload2_tp s2_tp vcm_out vdd 0 vdd 0 tgate_small
+xload2_tn s2_tn vcm_out vdd 0 vdd 0 tgate_small
 xc2_p1 s2_tp s2_bp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xc2_p2 s2_tp s2_bp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xc2_n1 s2_tn s2_bn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
@@ -92,8 +92,8 @@ cbp2_p s2_bp 0 30f
 cbp2_n s2_bn 0 30f
 
 * quantizer summing load
-xloadq_p y1p sq_p vdd 0 vdd 0 tgate
-xloadq_n y1n sq_n vdd 0 vdd 0 tgate
+xloadq_p y1p sq_p vdd 0 vdd 0 tgate_small
+xloadq_n y1n sq_n vdd 0 vdd 0 tgate_small
 xcq_p vcm_out sq_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcq_n vcm_out sq_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 cbpq_p sq_p 0 8f

@@ -13,8 +13,8 @@ vinn srcn 0 {vcm - vin/2}
 * top-plate switches and summing caps of the quantizer, bottom plates grounded
 * The inputs float on their caps while the latch fires, so kickback and switch injection
 * are part of the measured offset, as they are in the loop.
-xstp sp srcp ttop ttop_b vdd 0 tgate
-xstn sn srcn ttop ttop_b vdd 0 tgate
+xstp sp srcp ttop ttop_b vdd 0 tgate_small
+xstn sn srcn ttop ttop_b vdd 0 tgate_small
 xc1p sp 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xc2p sp 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xc1n sn 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2

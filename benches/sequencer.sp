@@ -48,16 +48,20 @@ xl1 tt_pk1 tt_pk1_b vdd 0 gload
 xl2 tb_pk1 tb_pk1_b vdd 0 gload
 xl3 tt_tr1 tt_tr1_b vdd 0 gload
 xl4 tb_tr1 tb_tr1_b vdd 0 gload
-xl5 xf1 xf1_b vdd 0 gload
+xl5 xf1 xf1_b vdd 0 gload_small
 xl6 tt_pk2 tt_pk2_b vdd 0 gload
 xl7 tb_pk2 tb_pk2_b vdd 0 gload
 xl8 tt_tr2 tt_tr2_b vdd 0 gload
 xl9 tb_tr2 tb_tr2_b vdd 0 gload
-xl10 xf2 xf2_b vdd 0 gload
+xl10 xf2 xf2_b vdd 0 gload_small
 .subckt gload en enb vdd vss
 xa a1 b1 en enb vdd vss tgate
 xb a2 b2 en enb vdd vss tgate
 .ends gload
+.subckt gload_small en enb vdd vss
+xa a1 b1 en enb vdd vss tgate_small
+xb a2 b2 en enb vdd vss tgate_small
+.ends gload_small
 
 .control
 set num_threads=1

@@ -81,10 +81,10 @@ bservo servo 0 v = 0.3 + 0.6*(1 + tanh(100*((v(drive_p) + v(drive_n))/2 - v(vcm_
 lservo servo cmfb 1e12
 
 * integrator2 sampling load
-xload2_bp y1p s2_bp load2 load2_b vdd 0 tgate
-xload2_bn y1n s2_bn load2 load2_b vdd 0 tgate
-xload2_tp s2_tp vcm_out load2 load2_b vdd 0 tgate
-xload2_tn s2_tn vcm_out load2 load2_b vdd 0 tgate
+xload2_bp y1p s2_bp load2 load2_b vdd 0 tgate_small
+xload2_bn y1n s2_bn load2 load2_b vdd 0 tgate_small
+xload2_tp s2_tp vcm_out load2 load2_b vdd 0 tgate_small
+xload2_tn s2_tn vcm_out load2 load2_b vdd 0 tgate_small
 xc2_p1 s2_tp s2_bp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xc2_p2 s2_tp s2_bp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xc2_n1 s2_tn s2_bn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
@@ -93,8 +93,8 @@ cbp2_p s2_bp 0 30f
 cbp2_n s2_bn 0 30f
 
 * quantizer summing load
-xloadq_p y1p sq_p vdd 0 vdd 0 tgate
-xloadq_n y1n sq_n vdd 0 vdd 0 tgate
+xloadq_p y1p sq_p vdd 0 vdd 0 tgate_small
+xloadq_n y1n sq_n vdd 0 vdd 0 tgate_small
 xcq_p vcm_out sq_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcq_n vcm_out sq_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 cbpq_p sq_p 0 8f

@@ -90,14 +90,14 @@ bservo2 servo2 0 v = 0.3 + 0.6*(1 + tanh(100*((v(drive2_p) + v(drive2_n))/2 - v(
 lservo2 servo2 cm2_gate 1e12
 
 * quantizer summing loads
-xloadq1_p y1p sq1_p vdd 0 vdd 0 tgate
-xloadq1_n y1n sq1_n vdd 0 vdd 0 tgate
+xloadq1_p y1p sq1_p vdd 0 vdd 0 tgate_small
+xloadq1_n y1n sq1_n vdd 0 vdd 0 tgate_small
 xcq1_p vcm_out sq1_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcq1_n vcm_out sq1_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 cbpq1_p sq1_p 0 8f
 cbpq1_n sq1_n 0 8f
-xloadq2_p y2p sq2_p vdd 0 vdd 0 tgate
-xloadq2_n y2n sq2_n vdd 0 vdd 0 tgate
+xloadq2_p y2p sq2_p vdd 0 vdd 0 tgate_small
+xloadq2_n y2n sq2_n vdd 0 vdd 0 tgate_small
 xcq2_p vcm_out sq2_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcq2_n vcm_out sq2_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 cbpq2_p sq2_p 0 8f

@@ -164,6 +164,28 @@ xlag a k kb vdd vss lagf
 xdrv k y yb vdd vss drv2
 .ends drv2l
 
+* Line driver with both polarities for the sampling switches' lines, up to about 400 fF each
+.subckt drv2s a y yb vdd vss
+xn0 m a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xp0 m a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xn1 y m vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp1 y m vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* yb through two more stages, so the input carries less than a drv2 and yb trails y by about
+* 0.2 ns
+xn2 n m vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xp2 n m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xn3 yb n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp3 yb n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
+cw y vss 5f
+cwb yb vss 5f
+.ends drv2s
+
+* Strong line driver whose output falls a few nanoseconds late, for bottom-plate lines
+.subckt drv2sl a y yb vdd vss
+xlag a k kb vdd vss lagf
+xdrv k y yb vdd vss drv2s
+.ends drv2sl
+
 * Set-reset latch of two nor gates; reset wins when both are high
 .subckt latch s r q qb vdd vss
 x1 r qb q vdd vss nor2

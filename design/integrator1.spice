@@ -35,16 +35,16 @@ xbtr_in1 bin_tr1 in1 tb_tr1 tb_tr1_b vdd vss tgate
 xbtr_fb1 bfb_tr1 in1 tb_tr1 tb_tr1_b vdd vss tgate
 
 * channel 1 input pair transfer
-xxin_pk1 tin_pk1 sum_a xf1 xf1_b vdd vss tgate
-xxin_tr1 tin_tr1 sum_b xf1 xf1_b vdd vss tgate
-xxin_sh1 bin_pk1 bin_tr1 xf1 xf1_b vdd vss tgate
+xxin_pk1 tin_pk1 sum_a xf1 xf1_b vdd vss tgate_small
+xxin_tr1 tin_tr1 sum_b xf1 xf1_b vdd vss tgate_small
+xxin_sh1 bin_pk1 bin_tr1 xf1 xf1_b vdd vss tgate_small
 
 * channel 1 feedback pair transfer
-xxfb_sh1 bfb_pk1 bfb_tr1 xf1 xf1_b vdd vss tgate
-xxfp_pk1 tfb_pk1 sum_b xfp1 xfp1_b vdd vss tgate
-xxfp_tr1 tfb_tr1 sum_a xfp1 xfp1_b vdd vss tgate
-xxfn_pk1 tfb_pk1 sum_a xfn1 xfn1_b vdd vss tgate
-xxfn_tr1 tfb_tr1 sum_b xfn1 xfn1_b vdd vss tgate
+xxfb_sh1 bfb_pk1 bfb_tr1 xf1 xf1_b vdd vss tgate_small
+xxfp_pk1 tfb_pk1 sum_b xfp1 xfp1_b vdd vss tgate_small
+xxfp_tr1 tfb_tr1 sum_a xfp1 xfp1_b vdd vss tgate_small
+xxfn_pk1 tfb_pk1 sum_a xfn1 xfn1_b vdd vss tgate_small
+xxfn_tr1 tfb_tr1 sum_b xfn1 xfn1_b vdd vss tgate_small
 
 * channel 2 sampling capacitors, 1 pF each
 * two 0.5 pF units, the unit of the integration caps
@@ -73,16 +73,16 @@ xbtr_in2 bin_tr2 in2 tb_tr2 tb_tr2_b vdd vss tgate
 xbtr_fb2 bfb_tr2 in2 tb_tr2 tb_tr2_b vdd vss tgate
 
 * channel 2 input pair transfer, crossed
-xxin_pk2 tin_pk2 sum_b xf2 xf2_b vdd vss tgate
-xxin_tr2 tin_tr2 sum_a xf2 xf2_b vdd vss tgate
-xxin_sh2 bin_pk2 bin_tr2 xf2 xf2_b vdd vss tgate
+xxin_pk2 tin_pk2 sum_b xf2 xf2_b vdd vss tgate_small
+xxin_tr2 tin_tr2 sum_a xf2 xf2_b vdd vss tgate_small
+xxin_sh2 bin_pk2 bin_tr2 xf2 xf2_b vdd vss tgate_small
 
 * channel 2 feedback pair transfer
-xxfb_sh2 bfb_pk2 bfb_tr2 xf2 xf2_b vdd vss tgate
-xxfp_pk2 tfb_pk2 sum_b xfp2 xfp2_b vdd vss tgate
-xxfp_tr2 tfb_tr2 sum_a xfp2 xfp2_b vdd vss tgate
-xxfn_pk2 tfb_pk2 sum_a xfn2 xfn2_b vdd vss tgate
-xxfn_tr2 tfb_tr2 sum_b xfn2 xfn2_b vdd vss tgate
+xxfb_sh2 bfb_pk2 bfb_tr2 xf2 xf2_b vdd vss tgate_small
+xxfp_pk2 tfb_pk2 sum_b xfp2 xfp2_b vdd vss tgate_small
+xxfp_tr2 tfb_tr2 sum_a xfp2 xfp2_b vdd vss tgate_small
+xxfn_pk2 tfb_pk2 sum_a xfn2 xfn2_b vdd vss tgate_small
+xxfn_tr2 tfb_tr2 sum_b xfn2 xfn2_b vdd vss tgate_small
 
 * integration capacitors, 2.5 pF each
 * five units, bottom plates on the driven output
@@ -99,25 +99,25 @@ xcint_n_4 sum_b y1n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcint_n_5 sum_b y1n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * reset
-xrst_p y1p sum_a rst rst_b vdd vss tgate
-xrst_n y1n sum_b rst rst_b vdd vss tgate
+xrst_p y1p sum_a rst rst_b vdd vss tgate_small
+xrst_n y1n sum_b rst rst_b vdd vss tgate_small
 
 * input chopper
-xchi_dp sum_a ota_inn chop_d chop_d_b vdd vss tgate
-xchi_dn sum_b ota_inp chop_d chop_d_b vdd vss tgate
-xchi_xp sum_a ota_inp chop_x chop_x_b vdd vss tgate
-xchi_xn sum_b ota_inn chop_x chop_x_b vdd vss tgate
+xchi_dp sum_a ota_inn chop_d chop_d_b vdd vss tgate_small
+xchi_dn sum_b ota_inp chop_d chop_d_b vdd vss tgate_small
+xchi_xp sum_a ota_inp chop_x chop_x_b vdd vss tgate_small
+xchi_xn sum_b ota_inn chop_x chop_x_b vdd vss tgate_small
 
 * output chopper
 * Two gates in parallel halve the series resistance that the OTA drives the loads through.
-xcho_dp1 ota_outp y1p chop_d chop_d_b vdd vss tgate
-xcho_dn1 ota_outn y1n chop_d chop_d_b vdd vss tgate
-xcho_xp1 ota_outn y1p chop_x chop_x_b vdd vss tgate
-xcho_xn1 ota_outp y1n chop_x chop_x_b vdd vss tgate
-xcho_dp2 ota_outp y1p chop_d chop_d_b vdd vss tgate
-xcho_dn2 ota_outn y1n chop_d chop_d_b vdd vss tgate
-xcho_xp2 ota_outn y1p chop_x chop_x_b vdd vss tgate
-xcho_xn2 ota_outp y1n chop_x chop_x_b vdd vss tgate
+xcho_dp1 ota_outp y1p chop_d chop_d_b vdd vss tgate_small
+xcho_dn1 ota_outn y1n chop_d chop_d_b vdd vss tgate_small
+xcho_xp1 ota_outn y1p chop_x chop_x_b vdd vss tgate_small
+xcho_xn1 ota_outp y1n chop_x chop_x_b vdd vss tgate_small
+xcho_dp2 ota_outp y1p chop_d chop_d_b vdd vss tgate_small
+xcho_dn2 ota_outn y1n chop_d chop_d_b vdd vss tgate_small
+xcho_xp2 ota_outn y1p chop_x chop_x_b vdd vss tgate_small
+xcho_xn2 ota_outp y1n chop_x chop_x_b vdd vss tgate_small
 
 * MIM bottom plates, 3 % of each
 cbp_bin_pk1 bin_pk1 vss 30f

@@ -12,15 +12,15 @@ xcs_n_1 ts_n bs_n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcs_n_2 ts_n bs_n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * sampling of y1
-xts_p ts_p vcm_out tt_s2 tt_s2_b vdd vss tgate
-xts_n ts_n vcm_out tt_s2 tt_s2_b vdd vss tgate
-xbs_p bs_p y1p tb_s2 tb_s2_b vdd vss tgate
-xbs_n bs_n y1n tb_s2 tb_s2_b vdd vss tgate
+xts_p ts_p vcm_out tt_s2 tt_s2_b vdd vss tgate_small
+xts_n ts_n vcm_out tt_s2 tt_s2_b vdd vss tgate_small
+xbs_p bs_p y1p tb_s2 tb_s2_b vdd vss tgate_small
+xbs_n bs_n y1n tb_s2 tb_s2_b vdd vss tgate_small
 
 * transfer
-xxs_p ts_p sum_a xf_s2 xf_s2_b vdd vss tgate
-xxs_n ts_n sum_b xf_s2 xf_s2_b vdd vss tgate
-xxs_sh bs_p bs_n xf_s2 xf_s2_b vdd vss tgate
+xxs_p ts_p sum_a xf_s2 xf_s2_b vdd vss tgate_small
+xxs_n ts_n sum_b xf_s2 xf_s2_b vdd vss tgate_small
+xxs_sh bs_p bs_n xf_s2 xf_s2_b vdd vss tgate_small
 
 * integration capacitors, 2 pF each
 * four units, bottom plates on the driven output
@@ -41,8 +41,8 @@ xcomp_p y2p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ one 0.5 pF unit
 xcomp_n y2n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ matched to xcomp_p
 
 * reset
-xrst_p y2p sum_a rst rst_b vdd vss tgate
-xrst_n y2n sum_b rst rst_b vdd vss tgate
+xrst_p y2p sum_a rst rst_b vdd vss tgate_small
+xrst_n y2n sum_b rst rst_b vdd vss tgate_small
 
 * MIM bottom plates, 3 % of each
 cbp_bs_p bs_p vss 30f

@@ -58,10 +58,10 @@ xxfp xd bit xfpb vdd vss nand2
 xxfn xdb bit xfni vdd vss nor2
 
 * line drivers
-xdttpk pb tt_pk tt_pk_b vdd vss drv2
-xdtbpk pb tb_pk tb_pk_b vdd vss drv2l
-xdtttr rb tt_tr tt_tr_b vdd vss drv2
-xdtbtr rb tb_tr tb_tr_b vdd vss drv2l
+xdttpk pb tt_pk tt_pk_b vdd vss drv2s
+xdtbpk pb tb_pk tb_pk_b vdd vss drv2sl
+xdtttr rb tt_tr tt_tr_b vdd vss drv2s
+xdtbtr rb tb_tr tb_tr_b vdd vss drv2sl
 xdxf xd xf xf_b vdd vss drv2
 xdxfp xfpb xfp_b xfp vdd vss drv2
 xdxfn xfni xfn xfn_b vdd vss drv2

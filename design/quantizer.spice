@@ -62,14 +62,14 @@ cb1n b1n vss 7.5f
 cb2n b2n vss 7.5f
 
 * switches
-xstp sp vcm ttop ttop_b vdd vss tgate
-xstn sn vcm ttop ttop_b vdd vss tgate
-xsb1p b1p y1p tbot tbot_b vdd vss tgate
-xsb2p b2p y2p tbot tbot_b vdd vss tgate
-xsb1n b1n y1n tbot tbot_b vdd vss tgate
-xsb2n b2n y2n tbot tbot_b vdd vss tgate
-xsh1 b1p b1n share share_b vdd vss tgate
-xsh2 b2p b2n share share_b vdd vss tgate
+xstp sp vcm ttop ttop_b vdd vss tgate_small
+xstn sn vcm ttop ttop_b vdd vss tgate_small
+xsb1p b1p y1p tbot tbot_b vdd vss tgate_small
+xsb2p b2p y2p tbot tbot_b vdd vss tgate_small
+xsb1n b1n y1n tbot tbot_b vdd vss tgate_small
+xsb2n b2n y2n tbot tbot_b vdd vss tgate_small
+xsh1 b1p b1n share share_b vdd vss tgate_small
+xsh2 b2p b2n share share_b vdd vss tgate_small
 
 * comparator; sharing gives sp - sn = -k (y1 + y2), so op falls for d = +1
 xsa sp sn clk op on vdd vss strongarm

@@ -3,12 +3,15 @@
 * Both gate lines come from the line driver, so the switch is two devices.
 .subckt tgate a b en enb vdd vss
 
-* lvt nfet carries the low half of the input range; L = 0.35 is its shortest length
-xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* pfet carries the high half, same width to balance charge injection
-xp a enb b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* Sized for 2 kOhm across 0.47 to 1.33 V at ss, 1.7 V and -40 C, where body effect leaves a
+* gap near 1.0 V in which neither device has much overdrive. Bodies stay on the rails because
+* an off bottom-plate switch holds up to 0.63 V across it, either way round. The lvt bins
+* shorter than 0.35 um have a higher threshold at ss, so 0.35 um conducts best in the gap.
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* pfet at the shortest length, in 6 um fingers
+xp a enb b vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 
 * wire load
-cwa a vss 2f
-cwb b vss 2f
+cwa a vss 5f
+cwb b vss 5f
 .ends tgate
