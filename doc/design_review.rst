@@ -91,8 +91,7 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - TM = +/-0.6 drives the inputs to 0.48 and 1.32 V.
      - moderate
      - Switch range 0.47 to 1.33 V.
-     - ``tgate``: on-resistance from 0.47 to 1.33 V at every corner; row ``tgate_ron``. It
-       misses 2 kOhm at the slow corner and is listed in ``signoff/pending``.
+     - ``tgate``: on-resistance from 0.47 to 1.33 V at every corner; row ``tgate_ron``.
    * - 10
      - Detector noise was missing from the noise budget.
      - moderate

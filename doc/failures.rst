@@ -116,8 +116,35 @@ Power-down current 8.2 uA at the fast corner
    the master latch clears in reset. The whole circuit now draws 0.10 uA powered down at
    the fast corner.
 
+Transfers never end at the slow corner
+   In 47 us runs of ``convert_short`` at the slow corner (TM +0.57, alpha = 30 degrees),
+   xf1 and xf2 rise at the first transfers (5.86 and 5.99 us) and never fall. The second
+   channel transfers while the first still does, one decision follows (strobe at 6.17 us),
+   and every later pair is retracked without a transfer, so the run holds one decision
+   instead of 40. The circuit does the same with the small and with the wide sampling
+   switches. The sequencer bench's row is judged at typical only, where it passes. Not
+   fixed, and the cause is not traced yet.
+
 Blocks
 ------
+
+Sampling switch 14.3 kOhm at the slow corner
+   The 8/0.35 um lvt nfet and 8/0.15 um pfet gave 1.29 kOhm typical but 14.3 kOhm at ss,
+   1.7 V and -40 C. With their bodies on the rails, body effect leaves both devices with
+   almost no overdrive near 1.0 V, so a channel sampled there lags its input more than the
+   other channel. Three ways were tried:
+
+   - a shorter lvt nfet, 0.15 um at the old width, gave 21.5 kOhm, because the short lvt
+     bins have a higher threshold at ss;
+   - bodies tied to the signal were ruled out, because an off bottom-plate switch holds up
+     to 0.63 V either way round and one of its junctions would conduct;
+   - wider devices on the tracking switches only: a 40/0.35 um nfet in 5 um fingers and a
+     96/0.15 um pfet in 6 um fingers give 1.63 kOhm at slow.
+
+   Fix: the last, with the transfer, chopper, reset, second integrator and quantizer
+   switches kept at the old size as ``tgate_small``. The tracking lines get ``drv2s``,
+   whose edges into two of the new switches are 0.30 to 0.33 ns at slow, where ``drv2``
+   would give 0.95 ns.
 
 Detector mirrors copied wrong ratios
    A 2 um pfet mirroring an 8 um one gave 1.5 uA instead of 1 uA, a narrow-width effect, so
