@@ -6,9 +6,11 @@
 
 xcb c cb vdd vss inv
 
-* Blank for 100 ns after each peak capture and each retrack. Each blank has its own timer that
-* starts from zero, so a capture right at the end of a blank still gets a whole blank.
-xtheld pb held heldb vbp vdd vss tmr
+* Blank for 240 ns after each peak capture and 100 ns after each retrack. Each blank has its
+* own timer that starts from zero, so a capture right at the end of a blank still gets a whole
+* blank. The longer one covers the kick of the peak capture at the fast corner, where 100 ns
+* shrinks to 65 ns.
+xtheld pb held heldb vbp vdd vss tmrl
 xtsettled p settled settledb vbp rin vdd vss tmro
 
 * Arm once the comparator is high after the blank, so a peak is always taken on a falling edge.
@@ -130,10 +132,11 @@ xmutex q1 q2 g1 g2 vdd vss mutex
 xxnone xs1 xs2 xnone vdd vss nor2
 xtw xnone wexp wexpb ib_seq vdd vss tmr
 
-* each channel's request waits for the other's transfer and its gap, and for the strobe
-xidle1 xs2 strobe idle1 vdd vss nor2
+* Each channel's request waits for the other's transfer and its gap, for the strobe, and for
+* the transfer timer to clear, so a grant never meets a transfer latch still held in reset.
+xidle1 xs2 strobe wexp idle1 vdd vss nor3
 xbusy1 idle1 busy1 vdd vss inv
-xidle2 xs1 strobe idle2 vdd vss nor2
+xidle2 xs1 strobe wexp idle2 vdd vss nor3
 xbusy2 idle2 busy2 vdd vss inv
 xfree xs1 xs2 strobe freen vdd vss nor3
 xfreeb freen freeb vdd vss inv

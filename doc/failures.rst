@@ -152,6 +152,15 @@ False operating point in the sequencer bench
    sets gminsteps = 50, whose fixed ladder finds the reset state. The whole-circuit decks'
    operating point was found correct and is left at the default.
 
+Grant met a transfer latch still held in reset
+   At the slow corner (convert_short, 15.04 us) and at typical with alpha = 120 degrees, a
+   decision came after the first channel's transfer but before the second's. The second
+   channel's request rose as soon as the first transfer's gap ended, while the shared
+   transfer timer was still discharging, so its transfer latch was set against a reset that
+   had not fully gone. The latch gave a runt, the runt set the done latch through the held
+   transfer line, and dec fired. Fix: each request also waits for the transfer timer to
+   clear.
+
 StrongARM offset past 20 mV with the new switch lines
    With both gate polarities driven by the line driver, the top-plate switches' charge
    injection into the comparator inputs changed, and the 3 sigma offset of 20 samples at

@@ -36,10 +36,52 @@ conversion is 256 decisions counted from the release of the integrators' reset.
 | strobe | output | rises one delay (about 5 ns) after bit is held, once per decision |
 
 The circuit is hand-written SPICE in `design/`, one block a file: `bias`, `peak_detector`,
-`phase_generator` (built from the cells of `gates.spice`), `tgate`, `ota`, `integrator1`,
-`integrator2`, `quantizer` and the top level `nenro_core`. It uses only the kit's nfet_01v8,
+`phase_generator` (built from the cells of `gates.spice`), `tgate` (the sampling switch),
+`tgate_small` (every other switch), `ota`, `integrator1`, `integrator2`, `quantizer` and the
+top level `nenro_core`. It uses only the kit's nfet_01v8,
 nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas on every MOSFET
 and estimated wire and bottom-plate loads.
+
+## Sequencer
+
+The sequencer (`phase_generator`) turns the two comparator outputs into the switch lines, and
+line drivers give every line both polarities, so each switch is two devices. Each channel
+takes a peak when its comparator falls after it has been high since the last blank, and a
+trough when the comparator rises with the peak held through its blank. The top-plate line
+opens at once and the bottom-plate line a few nanoseconds later, through a driver whose
+falling edge is delayed. A complete pair requests a transfer. A mutex grants one channel at a
+time while the other channel is idle and no strobe runs; a channel that has already
+transferred in the current cycle waits for the decision. A transfer lasts one period of a
+shared ramp timer, and its switches close about 2.5 ns after the grant, so the integrators'
+reset and the other channel's transfer switches have opened first.
+
+Each channel retracks a fixed time after its own trough capture, from a ramp timer that
+starts at the capture, or at the end of its own transfer if that comes later, so that both
+channels retrack at the same phase of their own input whichever waited. A pair that would
+wait on a channel with nothing under way is dropped at the same point. Every capture and
+retrack starts a blank of about 100 ns from a timer of its own. When both channels have
+transferred, dec starts the quantizer. The strobe ends the cycle a few nanoseconds in; the
+chopper's master latch takes the new state while the decision runs and its slave passes it
+on then, and the second integrator transfers for one timer period. Its sampling pair
+reconnects to y1 after its own transfer, once the first integrator is idle.
+
+| Interval at typical (schematic, 22 us whole-circuit run) | Value |
+|---|---|
+| trough capture to retrack | 235 ns |
+| blank after a peak capture, after a retrack | 100 ns each |
+| transfer | 86 ns |
+| grant to transfer switches closed | 2.4 ns |
+| end of a transfer to the next grant | 4.4 ns |
+| dec to strobe | 35 ns |
+| strobe width | 5.7 ns |
+
+Every loop in which a latch's output ends its own set or clear input runs through a node that
+one step of the solver cannot move: a ramp timer, a blank timer, or a lag cell of a few
+nanoseconds. Each latch carries 10 fF on its state nodes, and the decks damp the trapezoidal
+rule (xmu = 0.4). `doc/failures.rst` records the runs that showed why each is needed.
+
+The sequencer has SEQLOGIC MOSFETs in its logic and SEQDRV in its line drivers, against the
+plan's 300 besides the drivers (the first circuit's had 580 in all).
 
 ## References
 
