@@ -132,10 +132,10 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - Each detector has its own reference, vref1 or vref2, with no other load.
      - Whole-circuit benches print ``sample_lag1_ns``, ``sample_lag2_ns``,
        ``sample_skew_ns`` and ``sampled_tm_error``; rows ``pos_sampled_tm_error`` and
-       ``neg_sampled_tm_error``. The sign-off's CI run of 2026-12-21 reads sampled TM 0.5723
-       and -0.5735 at typical, with median lags of 93.8 and 94.9 ns. The figure misses 0.004
-       at the slow corner (0.0068 and 0.0069) and at fast at -0.57 (0.0052), listed in
-       ``signoff/pending``.
+       ``neg_sampled_tm_error``. The sign-off's CI run of 2026-12-21 (redesigned sequencer)
+       reads sampled TM 0.5774 and -0.5756 at typical, with median lags of 94.5 and 95.6 ns
+       and at most 3.1 ns between the channels in all but one run. The figure misses 0.004
+       at every corner (0.0056 to 0.0125), listed in ``signoff/pending``.
    * - 16
      - The bitstream mean sat 0.013 above the sampled values' TM, and nothing split the error.
      - serious
@@ -144,29 +144,35 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
        reset.
      - Rows ``pos_transfer_tm_error`` and ``neg_transfer_tm_error`` on the Convert benches,
        computed by ``nenro/sampling.py`` and tested in ``tests/test_sampling.py``. In the
-       sign-off's CI run the replay matches the circuit's mean at -0.57 and differs by one
-       decision pair (0.0078) at +0.57 at every corner, listed in ``signoff/pending``; runs of
-       the same decks with ngspice's default settings gave the opposite.
+       sign-off's CI run of 2026-12-21 the replay matches the circuit's mean at typical for
+       both signs and differs by one decision pair (0.0078) at +0.57 fast and at -0.57 slow
+       and fast, listed in ``signoff/pending``.
    * - 17
      - A 278 us run takes 78 minutes, and follow cannot finish inside CI.
      - serious
-     - Open. The sequencer still has 580 MOSFETs and every switch its own inverter.
-     - The README's timing table keeps points, iterations and wall time of each 278 us run.
-       ``make cap-check`` compares the larger caps with half of them on a 40-decision run.
+     - The sequencer is redesigned and every line driver gives both polarities, so a switch is
+       two devices. A 47 us run now takes 239 to 273 s at the three corners with six runs on
+       8 cores, against 981 s for the first circuit at typical. The sequencer's logic has 477
+       MOSFETs against the plan's 300, and the cap stays at 2 ns, because at 4 and 8 ns
+       latches still flip with no input active.
+     - The README's timing table keeps points, iterations and wall time of each whole-circuit
+       run. ``make cap-check`` compares the larger caps with half of them on a 40-decision
+       run; the README records the 22 us runs at 4 and 8 ns that showed the cap must stay.
    * - 18
      - A 1 ns skew budget fails by construction for a 0.5 mV threshold.
      - serious
      - Each cycle's lag is the mean of its peak's and trough's, the skew is recorded, and its
        cost is carried by ``sampled_tm_error``.
-     - Whole-circuit benches print ``sample_skew_ns``. Most cycles stay within 3 ns, and the
-       largest value of a run (297 to 698 ns in four of the six Convert runs of CI) comes from a
-       transfer whose pair was captured at the wrong instant, listed with the sequencer race.
+     - Whole-circuit benches print ``sample_skew_ns``. In the CI run of 2026-12-21 five of
+       the six Convert runs stay within 3.1 ns; the sixth (-0.57 at fast, 596 ns) holds one
+       transfer whose pair was captured at the wrong instant.
    * - 19
      - The threshold costs sin(lag)/sin(delta0) times more than planned, and a channel that
        waits for the mutex retracks at another phase of its own input.
      - serious
-     - Open. The detector's threshold is about 0.5 mV, and each channel still retracks at the
-       end of its own transfer.
+     - Each channel retracks 235 ns after its own trough capture, from a timer started by the
+       capture, or at the end of its own transfer if that comes later. The detector's
+       threshold is still about 0.5 mV referred to its differentiator output.
      - ``make alpha-sweep`` prints ``sampled_tm_error`` and ``transfers_per_decision`` over
        the channel phase.
    * - 20
@@ -188,8 +194,12 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
    * - 23
      - The sequencer's order depends on the step.
      - serious
-     - Open. The sequencer is not redesigned yet.
-     - ``make crossings`` found one decision with two transfers of each channel at ff, 1.7 V,
-       85 C, and the CI run one decision with two transfers of one channel at +0.57 at
-       typical and at -0.57 at slow; all are listed in ``signoff/pending``. ``make cap-check``
-       shows the sequence moving with the step cap.
+     - The sequencer is redesigned so that no latch's set or clear can be ended by its own
+       effect within one solver step: every such loop runs through a ramp timer or a lag
+       cell, and each request waits for the transfer timer to clear.
+     - The sequencer bench with deleted and added edges is clean at typical, slow and fast and
+       at ff, 1.7 V, 85 C, where the first sequencer failed. The CI run of 2026-12-21 still
+       shows decisions after a missed request in the Convert runs (9 and 8 of 256 at slow, 1
+       at typical and fast), listed in ``signoff/pending``. The alpha sweep was not run on the
+       final sequencer, and ``make cap-check`` was not rerun (22 us runs at 4 and 8 ns still
+       failed).

@@ -69,8 +69,9 @@ Decision lost in one solver step at ff, 1.7 V, 85 C
    0.5 ns cap, or chgtol = 1e-16, passes the case at 1.8 times the points; a decision held in a
    latch until the clear moved the failure to the slow corner. The same runs found that the
    second integrator's transfer latch is reset by its own timer through a pulse under 0.5 ns
-   wide, a real minimum-width hazard. Not fixed: the sequencer redesign must keep every
-   internal pulse several steps wide and give that latch a handshake.
+   wide, a real minimum-width hazard. Fix: the sequencer was redesigned (the entries below);
+   its second integrator's transfer latch is now cleared by a timer held through the gap
+   after the transfer.
 
 Trough taken just after the peak
    In the 278 us runs a transfer now and then carries a trough captured about 2 ns after its
@@ -78,8 +79,9 @@ Trough taken just after the peak
    182.3449 us, trough line at 182.3467 us, transfer at 182.3725 us), so that transfer holds
    almost no signal and the cycle loses its input. It happens up to three times a run, and
    the sign-off's runs show it as sample skews of 297 to 698 ns. The larger step caps of
-   ``make cap-check`` also move captures to other cycles. Not fixed: the sequencer still
-   leaves a choice to a race, and the redesign that removes it is not built yet.
+   ``make cap-check`` also move captures to other cycles. Fix: in the redesigned sequencer a
+   trough needs the peak held through a blank from a timer that starts at the peak capture,
+   so a peak taken right at the end of the previous blank still gets a whole blank.
 
 The slow Convert run ended one decision short
    At the slow corner the integrators leave reset later, and a 268 us run held 255 decisions.

@@ -58,30 +58,38 @@ reset and the other channel's transfer switches have opened first.
 Each channel retracks a fixed time after its own trough capture, from a ramp timer that
 starts at the capture, or at the end of its own transfer if that comes later, so that both
 channels retrack at the same phase of their own input whichever waited. A pair that would
-wait on a channel with nothing under way is dropped at the same point. Every capture and
-retrack starts a blank of about 100 ns from a timer of its own. When both channels have
+wait on a channel with nothing under way is dropped at the same point. Each peak capture
+starts a blank from a long timer of its own and each retrack one from a short timer, so the
+kick of a capture or a retrack through the differentiator is never taken for an edge. When
+both channels have
 transferred, dec starts the quantizer. The strobe ends the cycle a few nanoseconds in; the
 chopper's master latch takes the new state while the decision runs and its slave passes it
 on then, and the second integrator transfers for one timer period. Its sampling pair
 reconnects to y1 after its own transfer, once the first integrator is idle.
 
-| Interval at typical (schematic, 22 us whole-circuit run) | Value |
-|---|---|
-| trough capture to retrack | 235 ns |
-| blank after a peak capture, after a retrack | 100 ns each |
-| transfer | 86 ns |
-| grant to transfer switches closed | 2.4 ns |
-| end of a transfer to the next grant | 4.4 ns |
-| dec to strobe | 35 ns |
-| strobe width | 5.7 ns |
+| Interval | Made by | At typical |
+|---|---|---|
+| trough capture to retrack | the long ramp timer (tmrl) | 235 ns |
+| blank after a peak capture | a long ramp timer of its own | as the retrack timer |
+| transfer | the short ramp timer (tmr), shared | 86 ns |
+| blank after a retrack | a short ramp timer of its own | as the transfer timer |
+| grant to transfer switches closed | a rising-edge lag cell (lagr) | 2.4 ns |
+| end of a transfer to the next grant | a falling-edge lag cell (lagf) | 4.4 ns |
+| dec to strobe | the quantizer's three lag cells and the StrongARM | 35 ns |
+| strobe width | a lag cell and the quantizer's reset | 5.7 ns |
+
+The figures were read from a 22 us whole-circuit run at typical (schematic) with the same
+timer and lag cells. The blanks were then made by one symmetric delay and are not read here.
 
 Every loop in which a latch's output ends its own set or clear input runs through a node that
 one step of the solver cannot move: a ramp timer, a blank timer, or a lag cell of a few
 nanoseconds. Each latch carries 10 fF on its state nodes, and the decks damp the trapezoidal
 rule (xmu = 0.4). `doc/failures.rst` records the runs that showed why each is needed.
 
-The sequencer has SEQLOGIC MOSFETs in its logic and SEQDRV in its line drivers, against the
-plan's 300 besides the drivers (the first circuit's had 580 in all).
+The sequencer has 477 MOSFETs in its logic and 171 in its 24 line drivers, against the plan's
+300 besides the drivers; the first circuit's had 564 and 16, with an inverter inside every
+switch instead. The logic is over budget because every handshake runs through a timer or a
+lag cell of its own, and each channel has seven latches, three timers and two lag cells.
 
 ## References
 
@@ -107,27 +115,26 @@ current moves its vref in the same way.
 
 Every figure below is from the schematic (no layout is drawn yet), simulated with ngspice at
 the three corners of the specification by `signoff run signoff/nenro.toml` in the CI run of
-2026-12-21 on a clean clone (commit 8e2a2d6, the same circuit as now). The follow row was run
-once outside CI at each corner, from the deck that `signoff sim` writes, with the sign-off's
-ngspice settings.
+2026-12-21 on a clean clone (commit 1cd7016, the same circuit as now). The follow row was not
+measured in CI; its last whole runs were made with the first sequencer.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | function_typical, Convert TM = +0.57 | <= 0.02 | 0.0159 | | |
-| convert_pos, tm_error (mean) | <= 0.02 | 0.0159 (0.5859) | 0.0081 (0.5781) | 0.0159 (0.5859) |
-| convert_neg, tm_error (mean) | <= 0.02 | 0.0003 (-0.5703) | 0.0075 (-0.5625) | 0.0081 (-0.5781) |
-| follow, tm_error (mean), outside CI | <= 0.02 | 0.0081 (0.5781) | 0.0159 (0.5859) | 0.0159 (0.5859) |
+| convert_pos, tm_error (mean) | <= 0.02 | 0.0159 (0.5859) | 0.0153 (0.5547) | 0.0159 (0.5859) |
+| convert_neg, tm_error (mean) | <= 0.02 | 0.0081 (-0.5781) | 0.0081 (-0.5781) | 0.0081 (-0.5781) |
+| follow, tm_error, not measured in CI | <= 0.02 | | | |
 | wake, first passing window after enable | <= 15 us | | 4.86 us | |
-| sleep, power-down supply current | <= 1 uA | | | 0.100 uA |
-| budget, active supply current at 1 MHz | <= 400 uA | 273.5 uA | | |
-| settle, first integrator phase margin | >= 55 deg | 65.2 deg | 62.4 deg | 65.7 deg |
+| sleep, power-down supply current | <= 1 uA | | | 0.102 uA |
+| budget, active supply current at 1 MHz | <= 400 uA | 276.7 uA | | |
+| settle, first integrator phase margin | >= 55 deg | 65.1 deg | 62.4 deg | 65.6 deg |
 | stability_int2 | >= 55 deg | 66.4 deg | 66.7 deg | 65.2 deg |
-| stability_cm1 | >= 45 deg | 95.5 deg | 99.9 deg | 93.4 deg |
+| stability_cm1 | >= 45 deg | 95.2 deg | 99.4 deg | 93.2 deg |
 | stability_cm2 | >= 45 deg | 90.6 deg | 91.3 deg | 90.4 deg |
 | startup, bias settling | <= 5 us | 1.27 us | 1.90 us | 1.21 us |
 | power_on_strobes, strobes after a supply ramp with pd low | >= 6 | 8 | 8 | 8 |
-| int1_transfer, step error per channel and decision | <= 1 % | 0.19 % | 0.54 % | 0.56 % |
-| tgate_ron, switch on-resistance 0.47 to 1.33 V | <= 2 kOhm | 1.29 kOhm | 14.3 kOhm, missed | 0.64 kOhm |
+| int1_transfer, step error per channel and decision | <= 1 % | 0.14 % | 0.52 % | 0.11 % |
+| tgate_ron, sampling switch 0.47 to 1.33 V | <= 2 kOhm | 0.15 kOhm | 1.63 kOhm | 0.07 kOhm |
 | detector_ratio, sampled-ratio error at 1 MHz | <= 0.004 | 0.0023 | 0.0025 | 0.0021 |
 | detector_skew, at 500 kHz | <= 1 ns | 2.41 ns, missed | 2.06 ns, missed | 2.57 ns, missed |
 | sequencer_faults, edges deleted and added | 0 | 0 | | |
@@ -136,27 +143,26 @@ The Convert runs split their error at its source. sampled_tm is the TM of the vo
 the sampling capacitors at each top-plate opening, and the replayed mean is that of the ideal
 loop fed those sampled values from the same reset. The lags run from each source's extreme to
 the top-plate opening, and the skew is the largest difference of the two channels' lags in
-one decision.
+one decision. Bit to strobe is the shortest time from a change of bit to the next rising
+strobe.
 
-| Run | Sampled TM (error) | Replayed mean (transfer error) | Transfers per decision | Lags ch1, ch2 | Skew | Worst window | Peak y1, y2 | Bit to strobe |
-|---|---|---|---|---|---|---|---|---|
-| convert_pos, typical | 0.5723 (0.0023) | 0.5781 (0.0078, missed) | 1, missed | 93.8, 94.9 ns | 2.8 ns | 0.0159 | 0.51, 0.56 V | 10.1 ns |
-| convert_pos, slow | 0.5768 (0.0068, missed) | 0.5859 (0.0078, missed) | 0 | 108.9, 110.2 ns | 341 ns | 0.0081 | 0.51, 0.53 V | 15.8 ns |
-| convert_pos, fast | 0.5695 (0.0005) | 0.5781 (0.0078, missed) | 0 | 79.1, 80.7 ns | 297 ns | 0.0159 | 0.52, 0.57 V | 7.8 ns |
-| convert_neg, typical | -0.5735 (0.0035) | -0.5703 (0) | 0 | 95.0, 93.8 ns | 2.9 ns | 0.0081 | 0.48, 0.46 V | 10.1 ns |
-| convert_neg, slow | -0.5631 (0.0069, missed) | -0.5625 (0) | 1, missed | 110.1, 109.5 ns | 343 ns | 0.0075 | 0.41, 0.38 V | 15.3 ns |
-| convert_neg, fast | -0.5752 (0.0052, missed) | -0.5781 (0) | 0 | 80.7, 79.3 ns | 698 ns | 0.0159 | 0.50, 0.49 V | 7.6 ns |
+| Run | Sampled TM (error) | Replayed mean (transfer error) | Transfers per decision | Lags ch1, ch2 | Skew | Peak y1, y2 | Bit to strobe |
+|---|---|---|---|---|---|---|---|
+| convert_pos, typical | 0.5774 (0.0074, missed) | 0.5859 (0) | 1, missed | 94.5, 95.6 ns | 2.2 ns | 0.48, 0.46 V | 1.19 ns |
+| convert_pos, slow | 0.5575 (0.0125, missed) | 0.5547 (0) | 9, missed | 110.2, 111.0 ns | 2.5 ns | 0.53, 0.45 V | 1.99 ns |
+| convert_pos, fast | 0.5755 (0.0055, missed) | 0.5781 (0.0078, missed) | 1, missed | 80.2, 81.6 ns | 2.7 ns | 0.56, 0.51 V | 0.06 ns |
+| convert_neg, typical | -0.5756 (0.0056, missed) | -0.5781 (0) | 0 | 95.7, 94.5 ns | 2.4 ns | 0.50, 0.47 V | 1.19 ns |
+| convert_neg, slow | -0.5785 (0.0085, missed) | -0.5859 (0.0078, missed) | 8, missed | 111.5, 110.2 ns | 3.1 ns | 0.48, 0.42 V | 2.13 ns |
+| convert_neg, fast | -0.5765 (0.0065, missed) | -0.5703 (0.0078, missed) | 1, missed | 81.5, 80.4 ns | 596 ns | 0.47, 0.38 V | 0.06 ns |
 
-Each detector now has its own reference, so the sample instants no longer follow the other
-channel: the small channel's median lag is within 1.5 ns of the large channel's at every
-corner. At the slow corner the sampled TM still misses its 0.004 budget, because the small
-channel samples mid-range, where the sampling switch's on-resistance reaches 14.3 kOhm. The
-circuit's decisions and the replayed ones differ by at most one decision pair (2/256), which
-already exceeds the 0.007 transfer budget. Which runs show that pair follows the solver's
-steps: the same decks run with ngspice's default settings gave 0 at +0.57 and 0.0078 at
--0.57. A few transfers a run carry a pair captured at the wrong instant (the skews of 297 to
-698 ns), and three runs hold one decision with two transfers of one channel, so the sequencer
-still has a race (design review finding 23).
+Every Convert row meets its limit, and the skew now stays within 3.1 ns in every run but one.
+The redesigned sequencer still misses a channel's request now and then: the decision then
+comes between the two channels' transfers and the waiting pair goes to the next cycle, nine
+and eight times in 256 decisions at the slow corner. The sampled values read 0.0056 to 0.0125
+away from the true TM, more than the 0.004 budget, and the cause is not traced yet. Note that
+the strobe now rises only 0.06 ns after bit changes at the fast corner, against the 2 ns of
+the interface, because the quantizer's strobe delay became one short lag cell; this is listed
+in `signoff/pending`.
 
 The short mismatch benches run 20 fixed-seed samples at each corner (`signoff sim ... --samples
 20`, 2026-12-21); the sign-off runs their samples at typical only. Their figures are the
@@ -168,14 +174,19 @@ ones the loop model will read.
 | mismatch_detector2_offset | 1.5 mV | 10.07 mV, missed | 9.73 mV, missed | 10.52 mV, missed |
 | mismatch_detector_skew_1mhz | 1 ns | 3.69 ns, missed | 4.59 ns, missed | 3.05 ns, missed |
 | mismatch_detector_skew_500khz | 1 ns | 4.05 ns, missed | 4.83 ns, missed | 3.66 ns, missed |
-| mismatch_int1_chopped_offset | 0.001 | 0.00124, missed | 0.00021 | 0.00134, missed |
+| mismatch_int1_chopped_offset | 0.001 | 0.00057 | 0.00021 | 0.00134, missed |
 | mismatch_caps_pos, capacitor ratios at +0.6 | 0.002 | 0.00045 | 0.00045 | 0.00046 |
 | mismatch_caps_neg, capacitor ratios at -0.6 | 0.002 | 0.00050 | 0.00050 | 0.00050 |
-| mismatch_strongarm_offset | 20 mV | 19.65 mV | 19.08 mV | 20.06 mV, missed |
+| mismatch_strongarm_offset | 20 mV | 15.83 mV | 19.08 mV | 20.06 mV, missed |
+
+The typical column of the chopped-offset and StrongARM rows is from the CI run above, after
+the sampling switches were widened and the StrongARM's input pair went from 4 to 8 um. Their
+slow and fast columns are from the first circuit and were not run again.
 
 The model, resolve, decimator and flow rows have no bench yet. The plot shows the typical
 Convert run: y1 and y2 above, and the running mean of the decisions from the release of the
-integrators' reset below (schematic, 278 us run of 2026-12-21).
+integrators' reset below (schematic, the typical convert_pos run of the CI run of 2026-12-21,
+plotted by `doc/plot_convert.py`).
 
 ![Typical Convert run](doc/convert_typical.png)
 
@@ -207,37 +218,29 @@ not run there. The figures below are from the schematic, from the `make crossing
 | bias | startup | startup | <= 5 us | 1.55 us | 1.29 us | 1.34 us | 1.45 us |
 | peak_detector | detector | detector_ratio | <= 0.004 | 0.0016 | 0.0023 | 0.0018 | 0.0035 |
 | peak_detector | detector | detector_skew | <= 1 ns | 2.44 ns, missed | 2.34 ns, missed | 2.60 ns, missed | 2.38 ns, missed |
-| tgate | tgate | tgate_ron | <= 2 kOhm | 14.3 kOhm, missed | 0.92 kOhm | 1.90 kOhm | 0.93 kOhm |
+| tgate | tgate | tgate_ron | <= 2 kOhm | 1.63 kOhm | 0.10 kOhm | 0.22 kOhm | 0.10 kOhm |
 | ota, integrators | settle | settle | >= 55 deg | 61.0 deg | 68.5 deg | 62.5 deg | 67.7 deg |
 | ota, integrators | stability | stability_int2 | >= 55 deg | 64.6 deg | 70.6 deg | 63.5 deg | 69.0 deg |
 | ota, integrators | stability | stability_cm1 | >= 45 deg | 99.4 deg | 95.5 deg | 96.2 deg | 94.8 deg |
 | ota, integrators | stability | stability_cm2 | >= 45 deg | 91.2 deg | 90.5 deg | 90.6 deg | 90.6 deg |
 | ota, integrators | int1_transfer | int1_transfer | <= 1 % | 0.32 % | 0.25 % | 0.14 % | 0.31 % |
-| sequencer, quantizer | sequencer | sequencer_faults | 0 | 0 | 1, missed | 0 | 0 |
+| sequencer, quantizer | sequencer | sequencer_faults | 0 | | 0 | | |
 
-Three rows are missed at the crossings. The design is not changed for them here.
+The tgate and sequencer rows were run again on 2026-12-21 after the sampling switch was
+widened and the sequencer redesigned (`signoff sim benches/crossings.toml tgate` at all four
+crossings, and `sequencer` at fast_hot_low, the crossing where the first sequencer failed);
+the other rows are from the `make crossings` run above, with the first circuit's switches and
+sequencer, and were not run again. The sequencer row was not run at the other crossings.
 
-- sequencer_faults at fast_hot_low: one decision of 37 is wrong, in the 180 degree
-  case. Channel 2 transfers at 9.83 us and no strobe follows. Channel 1 then skips its next
-  transfer, channel 2 transfers again at 10.83 us, and the next strobe comes at 11.49 us, so
-  that decision holds two transfers of each channel. A rerun of the same deck with every node
-  saved (and the run's own `.spiceinit`, without which the steps differ) shows one 1.1 ns solver
-  step across the rising edge of dec, at whose end both done latches, the chopper latch, the
-  second integrator's transfer latch and a peak latch had moved with none of their inputs
-  active. A 1 ns or 0.5 ns step cap, or chgtol = 1e-16, passes the case. Note that the
-  sign-off judges this row at the typical corner only.
-- tgate_ron at slow_cold: 14.3 kOhm, the same figure as at the sign-off's slow corner, because
-  the bench's DC sweep holds no resistor or capacitor. At ss, 1.7 V and -40 C both devices
-  are near threshold in mid-range, as listed in `signoff/pending`.
-- detector_skew at every crossing: 2.34 to 2.60 ns at 500 kHz, close to the 2.06 to 2.57 ns of
-  the sign-off corners and for the same reason, listed in `signoff/pending`.
+One row is missed at the crossings: detector_skew, 2.34 to 2.60 ns at 500 kHz, close to the
+2.06 to 2.57 ns of the sign-off corners and for the same reason, listed in `signoff/pending`.
 
-Two rows hold with little margin. tgate_ron at ss_passives_low is 1.90 kOhm, at ss and
-1.8 V. detector_ratio at ff_passives_high is 0.0035, the highest of the seven corners
-(`signoff sim signoff/nenro.toml detector` on the same day gave 0.0023 at typical, 0.0025 at
-slow and 0.0021 at fast), and its referred threshold is also the highest (0.66 mV). Its cause is not
-analysed yet. One candidate is the preamplifiers' poly load resistors, whose high corner
-slows each stage, so more of the comparator delay follows the input slope.
+Two rows held with little margin in the first run. detector_ratio at ff_passives_high is
+0.0035, the highest of the seven corners (`signoff sim signoff/nenro.toml detector` on the
+same day gave 0.0023 at typical, 0.0025 at slow and 0.0021 at fast), and its referred
+threshold is also the highest (0.66 mV). Its cause is not analysed yet. One candidate is the
+preamplifiers' poly load resistors, whose high corner slows each stage, so more of the
+comparator delay follows the input slope.
 
 ## Use
 
@@ -260,56 +263,58 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 
 ## Simulation time
 
-Every whole-circuit deck caps the time step at 2 ns (`tmax` in `benches/whole_circuit.inc`),
-because ngspice's own step control lets a fast logic sequence pass inside one step and a latch
-then settles to the solver's start point. The whole circuit has about 1,200 MOSFETs, 580 of
-them in the sequencer, each with the kit's body-resistance network.
+Every whole-circuit deck caps the time step at 2 ns (`tmax` in `benches/whole_circuit.inc`)
+and damps the trapezoidal rule (xmu = 0.4). The whole circuit has 1,146 MOSFETs (counting
+multipliers), 648 of them in the sequencer (171 of those in its line drivers), each with the
+kit's body-resistance network.
 
 | Run | Simulated time | Time points | Newton iterations | Analysis time | Conditions |
 |---|---|---|---|---|---|
-| convert_pos, typical | 278 us | 205,451 | 961,052 | 5,688 s | the CI run of 2026-12-21, with three 540 us runs beside it on 8 cores |
-| convert_pos, slow | 278 us | 198,199 | 927,251 | 5,555 s | as above |
-| convert_pos, fast | 278 us | 214,521 | 996,881 | 5,904 s | as above |
-| convert_neg, typical | 278 us | 206,671 | 972,699 | 5,767 s | as above |
-| convert_neg, slow | 278 us | 198,551 | 941,867 | 5,483 s | as above |
-| convert_neg, fast | 278 us | 215,051 | 1,001,361 | 6,000 s | as above |
-| follow, typical | 540 us | 334,773 | 1,321,652 | 7,178 s | outside CI, beside the CI run |
-| follow, slow | 540 us | 330,112 | 1,321,525 | 7,552 s | as above |
-| follow, fast | 540 us | 351,145 | 1,387,786 | 7,268 s | as above |
-| convert_short, typical, 2 ns cap | 47 us | 34,095 | 156,981 | 981 s | `make cap-check`, five runs at once beside other work |
+| convert_pos, typical | 278 us | 224,646 | 989,930 | 4,034 s | the CI run of 2026-12-21, eight runs at once on 8 cores |
+| convert_pos, slow | 278 us | 230,287 | 1,112,605 | 4,136 s | as above |
+| convert_pos, fast | 278 us | 207,262 | 964,746 | 3,611 s | as above |
+| convert_neg, typical | 278 us | 207,148 | 896,194 | 3,554 s | as above |
+| convert_neg, slow | 278 us | 230,137 | 1,077,140 | 4,143 s | as above |
+| convert_neg, fast | 278 us | 199,499 | 909,241 | 3,521 s | as above |
+| convert_short, typical | 47 us | 36,570 | 157,583 | 261 s | `signoff sim` of 2026-12-21, the three corners at once beside three other runs on 8 cores |
+| convert_short, slow | 47 us | 37,511 | 176,883 | 273 s | as above |
+| convert_short, fast | 47 us | 34,112 | 155,115 | 239 s | as above |
+| convert_short, typical, first circuit | 47 us | 34,095 | 156,981 | 981 s | `make cap-check` of 2026-12-21, five runs at once |
 
-The plan allows 20 minutes for a 278 us run at the slow corner on one core (10 minutes as a
-goal); these runs took 91 to 100 minutes each in that CI run, so the budget is missed. What
-limits them is the number of devices and of switching events, not the step control: a larger
-cap cuts the points but
-few iterations (`make cap-check`: 34,095, 24,758 and 19,354 points and 156,981, 132,383 and
-117,438 iterations at 2, 4 and 8 ns). A smaller sequencer is the planned cure and is not built
-yet.
+The redesigned sequencer and the two-device switches cut the time per point about four times,
+at about the same number of points. The plan allows 20 minutes for a 278 us run at the slow
+corner on one core (10 minutes as a goal). Scaled from the 47 us run above, the slow Convert
+run needs about 27 minutes with six runs on the machine, but in CI, with eight runs at once,
+the Convert runs took 59 to 69 minutes (the first circuit's took 91 to 100), so the budget is
+missed. Per point they cost 16 to 18 ms there against 7 ms in the 47 us runs.
 
-`make cap-check` of 2026-12-21 compared the sample instants and sampled values of the
-40-decision run at each larger cap with half of it. Each pair differs: at 4 ns against 2 ns,
-at 5 ns against 2.5 ns and at 8 ns against 4 ns some top plate opens about 500 to 1,000 ns
-away from its counterpart, because the sequence itself moves (a capture goes to another cycle
-or a transfer carries a wrong pair). The cap therefore stays at 2 ns.
+The step cap is still 2 ns. On a 22 us run at typical (alpha = 30 degrees), 2 ns gave 15,852
+points in 217 s with one transfer of each channel per decision. At 4 ns (9,377 points, 96 s) a
+done latch set itself in every cycle, so each decision came before the second channel's
+transfer, and at 8 ns (7,475 points, 96 s) strobes were missed. chgtol = 1e-15 with the same
+caps took 282 and 261 s and failed in the same way. `make cap-check` was not rerun.
 
-CI runs on 8 cores and gives each Convert run 110 minutes. The Follow bench needs about two hours
-beside the other runs, more than one CI run can have, so CI stops it after 20 minutes and its row stays
-pending. The CI run of 2026-12-21 took 100 minutes with three 540 us runs beside it, which misses the
-specification's aim of 30 minutes; its Convert runs took 91 to 100 minutes against the 110
-that `signoff/nenro.toml` gives them.
+ngspice's device bypass (`bypass=1`) stays on. In one 26 us run at alpha = 0 both transfer
+latches set together with no grant, and the same run with bypass off was clean, but bypass
+off did not remove the missed requests at the slow corner (below) and made the 47 us runs 1.4
+times slower (354, 383 and 359 s).
+
+CI runs on 8 cores and gives each Convert run 110 minutes. The Follow bench (540 us) would need about twice a Convert run, so CI still stops it after 20
+minutes and its row stays pending. The CI run of 2026-12-21 took 69 minutes in all, inside
+the plan's 75 minutes on 8 cores and outside the specification's aim of 30 minutes.
 
 ## Pending
 
 `signoff/pending` lists every row that is not met and every part of the specification that
 is not built yet, with its measured value or its reason; `make test` prints it. In short:
 
-- the sampled TM at the slow corner (0.0068 and 0.0069) and at fast at -0.57 (0.0052), mostly
-  from the sampling switch's on-resistance (tgate_ron, 14.3 kOhm at slow);
-- the transfer error at +0.57 (one decision pair, 0.0078), and one decision with two transfers
-  of a channel at +0.57 at typical and at -0.57 at slow, with the sequencer's race at ff,
-  1.7 V, 85 C;
-- follow: not measured in CI, because the run takes longer than CI can give it;
+- the sampled TM at every corner (0.0056 to 0.0125 against 0.004), not traced yet;
+- decisions after a missed request (9 and 8 of 256 at slow, 1 at typical and fast), and with
+  them one decision pair of transfer error at slow or fast;
+- follow: not measured in CI, because the run takes longer than CI gives it;
+- the strobe's margin after bit (0.06 ns at fast against 2 ns);
 - detector_skew (2.1 to 2.6 ns), and the detector offset and skew under mismatch;
-- the first integrator's chopped zero-input drift under mismatch at typical;
+- the sequencer's size (477 MOSFETs of logic against 300), the Convert run time (59 to 69
+  minutes in CI against 20), and the alpha sweep, not run on the final sequencer;
 - not built yet: the model and its rows, the resolve bench, the decimator and its flow, the
   drawn first integrator, the second circuit fault, and the layout and logic faults.
