@@ -33,7 +33,7 @@ conversion is 256 decisions counted from the release of the integrators' reset.
 | in1, in2 | input | resonator outputs, 0.47 to 1.33 V, 0.5 to 1 MHz |
 | pd | input | high powers the IP down, resets the sequencer and shorts both integrators |
 | bit | output | 1 for +1; changes only while strobe is low |
-| strobe | output | rises one delay (about 5 ns) after bit is held, once per decision |
+| strobe | output | rises after bit is held, once per decision (the interface asks 2 ns; see Results) |
 
 The circuit is hand-written SPICE in `design/`, one block a file: `bias`, `peak_detector`,
 `phase_generator` (built from the cells of `gates.spice`), `tgate` (the sampling switch),
