@@ -200,6 +200,8 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - The sequencer bench with deleted and added edges is clean at typical, slow and fast and
        at ff, 1.7 V, 85 C, where the first sequencer failed. The CI run of 2026-12-21 still
        shows decisions after a missed request in the Convert runs (9 and 8 of 256 at slow, 1
-       at typical and fast), listed in ``signoff/pending``. The alpha sweep was not run on the
-       final sequencer, and ``make cap-check`` was not rerun (22 us runs at 4 and 8 ns still
-       failed).
+       at typical and fast), listed in ``signoff/pending``. 40-decision runs at typical over
+       the channel phase are clean at 60, 180, 240 and 300 degrees, hold two decisions after a
+       missed request at 120 degrees, and lock up after 34 us at 0 degrees; the slow and fast
+       corners and the full ``make alpha-sweep`` were not run. ``make cap-check`` was not
+       rerun (22 us runs at 4 and 8 ns still failed).

@@ -314,7 +314,10 @@ is not built yet, with its measured value or its reason; `make test` prints it. 
 - follow: not measured in CI, because the run takes longer than CI gives it;
 - the strobe's margin after bit (0.06 ns at fast against 2 ns);
 - detector_skew (2.1 to 2.6 ns), and the detector offset and skew under mismatch;
-- the sequencer's size (477 MOSFETs of logic against 300), the Convert run time (59 to 69
-  minutes in CI against 20), and the alpha sweep, not run on the final sequencer;
+- the sequencer's size (477 MOSFETs of logic against 300) and the Convert run time (59 to 69
+  minutes in CI against 20);
+- the alpha sweep, run in part at typical: clean at 60, 180, 240 and 300 degrees, two
+  decisions after a missed request at 120 degrees, and a lock-up after 34 us at 0 degrees,
+  where both channels' edges coincide;
 - not built yet: the model and its rows, the resolve bench, the decimator and its flow, the
   drawn first integrator, the second circuit fault, and the layout and logic faults.
