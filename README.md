@@ -318,6 +318,6 @@ is not built yet, with its measured value or its reason; `make test` prints it. 
   minutes in CI against 20);
 - the alpha sweep, run in part at typical: clean at 60, 180, 240 and 300 degrees, two
   decisions after a missed request at 120 degrees, and a lock-up after 34 us at 0 degrees,
-  where both channels' edges coincide;
+  where both troughs fell in one time step and the mutex stayed balanced;
 - not built yet: the model and its rows, the resolve bench, the decimator and its flow, the
   drawn first integrator, the second circuit fault, and the layout and logic faults.
