@@ -223,6 +223,9 @@ xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 .subckt mutex r1 r2 g1 g2 vdd vss
 x1 r1 n2 n1 vdd vss nand2
 x2 r2 n1 n2 vdd vss nand2
+* Extra load on n2 breaks a tie toward r1. Both requests can rise in one solver step, and a
+* balanced latch with no noise to tip it would then never grant.
+xtie n2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * filter passes a grant only once n1 and n2 part by more than a threshold
 xp1 f1 n1 n2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xn1 f1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58

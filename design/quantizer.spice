@@ -80,11 +80,14 @@ xonl on onfell vdd vss lowinv
 xlatch opfell onfell rst q qb vdd vss latch2
 xbit q bit vdd vss drv
 
-* strobe rises one delay after the decision and falls with the comparator's reset
+* strobe rises two delays after the decision and falls with the comparator's reset
+* Two lag cells, because bit settles up to 2.3 ns after done at the fast corner and the
+* interface asks for 2 ns more.
 xdonen opfell onfell donen vdd vss nor2
 xdone donen done vdd vss inv
 xdd done dd ddb vdd vss lagr
-xstbn done dd stbn vdd vss nand2
+xdd2 dd dd2 dd2b vdd vss lagr
+xstbn done dd2 stbn vdd vss nand2
 xstbi stbn stbi vdd vss inv
 xstb stbi strobe vdd vss drv
 
