@@ -34,9 +34,11 @@ xtrt rb bexp bexpb vbp vdd vss tmrl
 * Set late, so the request holds the grant until the transfer latch has settled.
 xlu xd settled u ub vdd vss latch
 
-* Transferred in this cycle. Set from the held transfer line, so it never rises before the
-* decision gate sees the transfer.
-xld xs clr rin d db vdd vss latch2
+* Transferred in this cycle. Set from the delayed transfer line, which only a grant held for
+* a lag cell's delay can raise: at the slow corner the solver once set a latch fed by the
+* grant's fast path in the same 2 ns step as the trough capture, with no transfer. The decision
+* gate sees xs rise first.
+xld xd clr rin d db vdd vss latch2
 
 * request, while the other channel is idle and no strobe runs
 xq rb u d busy q vdd vss nor4
