@@ -1,6 +1,7 @@
 # Nenro build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/nenro.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
@@ -9,7 +10,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := startup detector tgate settle stability int1_transfer sequencer
 
-.PHONY: test unit signoff convert sim pending clean time-ten crossings alpha-sweep cap-check
+.PHONY: test unit signoff layout convert sim pending clean time-ten crossings alpha-sweep cap-check
 
 # the test command: unit tests, every sign-off configuration, then what is still open
 test: unit signoff pending
@@ -17,7 +18,11 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn first integrator and its picture
+layout:
+	$(KLAYOUT_PYTHON) layout/integrator1.py
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

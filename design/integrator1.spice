@@ -5,6 +5,9 @@
 + xfn1 xfn1_b tt_pk2 tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b
 + xfn2 xfn2_b chop_d chop_d_b chop_x chop_x_b rst rst_b
 
+* No wire loads or bottom-plate estimates here: the drawn layout is extracted, and the layout
+* comparison accepts no ideal element in the schematic.
+
 * A peak plate pulls its summing node down, so sum_a, which integrates onto y1p, is the
 * node that raises y1 when a peak plate is transferred to it.
 
@@ -119,43 +122,6 @@ xcho_dn2 ota_outn y1n chop_d chop_d_b vdd vss tgate_small
 xcho_xp2 ota_outn y1p chop_x chop_x_b vdd vss tgate_small
 xcho_xn2 ota_outp y1n chop_x chop_x_b vdd vss tgate_small
 
-* MIM bottom plates, 3 % of each
-cbp_bin_pk1 bin_pk1 vss 30f
-cbp_bin_tr1 bin_tr1 vss 30f
-cbp_bfb_pk1 bfb_pk1 vss 30f
-cbp_bfb_tr1 bfb_tr1 vss 30f
-cbp_bin_pk2 bin_pk2 vss 30f
-cbp_bin_tr2 bin_tr2 vss 30f
-cbp_bfb_pk2 bfb_pk2 vss 30f
-cbp_bfb_tr2 bfb_tr2 vss 30f
-cbp_y1p y1p vss 75f
-cbp_y1n y1n vss 75f
-
-* wire load
-cw_tin_pk1 tin_pk1 vss 2f
-cw_tin_tr1 tin_tr1 vss 2f
-cw_tfb_pk1 tfb_pk1 vss 2f
-cw_tfb_tr1 tfb_tr1 vss 2f
-cw_bin_pk1 bin_pk1 vss 2f
-cw_bin_tr1 bin_tr1 vss 2f
-cw_bfb_pk1 bfb_pk1 vss 2f
-cw_bfb_tr1 bfb_tr1 vss 2f
-cw_tin_pk2 tin_pk2 vss 2f
-cw_tin_tr2 tin_tr2 vss 2f
-cw_tfb_pk2 tfb_pk2 vss 2f
-cw_tfb_tr2 tfb_tr2 vss 2f
-cw_bin_pk2 bin_pk2 vss 2f
-cw_bin_tr2 bin_tr2 vss 2f
-cw_bfb_pk2 bfb_pk2 vss 2f
-cw_bfb_tr2 bfb_tr2 vss 2f
-cw_sum_a sum_a vss 10f
-cw_sum_b sum_b vss 10f
-cw_y1p y1p vss 10f
-cw_y1n y1n vss 10f
-cw_ota_inp ota_inp vss 3f
-cw_ota_inn ota_inn vss 3f
-cw_ota_outp ota_outp vss 3f
-cw_ota_outn ota_outn vss 3f
 .ends int1_network
 
 .subckt integrator1 vdd vss in1 in2 vcm_in1 vcm_in2 vcm_out ib pd y1p y1n tt_pk1 tt_pk1_b tb_pk1

@@ -50,15 +50,18 @@ cbp_bs_n bs_n vss 30f
 cbp_y2p y2p vss 60f
 cbp_y2n y2n vss 60f
 
-* wire load
-cw_ts_p ts_p vss 2f
-cw_ts_n ts_n vss 2f
-cw_bs_p bs_p vss 2f
-cw_bs_n bs_n vss 2f
-cw_sum_a sum_a vss 5f
-cw_sum_b sum_b vss 5f
-cw_y2p y2p vss 5f
-cw_y2n y2n vss 5f
+* wire load, with 2 fF for each switch terminal
+cw_ts_p ts_p vss 6f
+cw_ts_n ts_n vss 6f
+cw_bs_p bs_p vss 6f
+cw_bs_n bs_n vss 6f
+cw_sum_a sum_a vss 9f
+cw_sum_b sum_b vss 9f
+cw_y2p y2p vss 7f
+cw_y2n y2n vss 7f
+cw_y1p y1p vss 2f
+cw_y1n y1n vss 2f
+cw_vcm_out vcm_out vss 4f
 .ends int2_network
 
 .subckt integrator2 vdd vss y1p y1n vcm_out ib pd y2p y2n tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b
@@ -68,4 +71,10 @@ cw_y2n y2n vss 5f
 xota vdd vss sum_b sum_a y2p y2n vcm_out ib pd rst cm_ph1 cm_ph2 cmfb cmfb ota
 xnetwork vdd vss y1p y1n vcm_out y2p y2n sum_a sum_b tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b rst
 + rst_b int2_network
+
+* OTA wire loads and sense-capacitor bottom plate on its ports
+cw_ota_y2p y2p vss 5f
+cw_ota_y2n y2n vss 5f
+cw_ota_ib ib vss 5f
+cw_ota_cmfb cmfb vss 14f
 .ends integrator2

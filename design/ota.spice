@@ -1,6 +1,8 @@
 * Folded-cascode OTA with switched-capacitor CMFB
 
 .subckt ota vdd vss inp inn outp outn vcm ib pd rst cm_ph1 cm_ph2 cm_sense cm_gate
+* Devices only: the first integrator is drawn, so its wiring comes from extraction. The
+* second integrator carries estimates for the OTA's ports.
 
 * power-down inverter
 xpdn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ long, drives gate loads only
@@ -75,27 +77,4 @@ xoffnb vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 xoffnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, holds an idle gate
 xoffcm cm_gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, holds an idle gate
 
-* MIM bottom plates
-cbpcc cm_sense vss 9f
-cbpsp csp_bot vss 3f
-cbpsn csn_bot vss 3f
-
-* wire load
-cwfoldp foldp vss 3f
-cwfoldn foldn vss 3f
-cwoutp outp vss 5f
-cwoutn outn vss 5f
-cwtail tail vss 2f
-cwsnkp snkp vss 2f
-cwsnkn snkn vss 2f
-cwib ib vss 5f
-cwvbn vbn vss 5f
-cwvbpc vbpc vss 3f
-cwvbnc vbnc vss 3f
-cwcm_sense cm_sense vss 3f
-cwcm_gate cm_gate vss 2f
-cwcsp_top csp_top vss 2f
-cwcsn_top csn_top vss 2f
-cwpd_b pd_b vss 2f
-cwph2_b ph2_b vss 2f
 .ends ota

@@ -88,7 +88,16 @@ xstbn done dd stbn vdd vss nand2
 xstbi stbn stbi vdd vss inv
 xstb stbi strobe vdd vss drv
 
-* wire load
-cwsp sp vss 3f
-cwsn sn vss 3f
+* wire load, with 2 fF for each switch terminal
+cwsp sp vss 5f
+cwsn sn vss 5f
+cwvcm vcm vss 4f
+cwb1p b1p vss 4f
+cwb2p b2p vss 4f
+cwb1n b1n vss 4f
+cwb2n b2n vss 4f
+cwy1p y1p vss 2f
+cwy2p y2p vss 2f
+cwy1n y1n vss 2f
+cwy2n y2n vss 2f
 .ends quantizer

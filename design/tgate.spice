@@ -1,5 +1,6 @@
 * Sampling transmission gate
 
+* Devices only; the parent carries the estimated wire loads.
 * Both gate lines come from the line driver, so the switch is two devices.
 .subckt tgate a b en enb vdd vss
 
@@ -10,8 +11,4 @@
 xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * pfet at the shortest length, in 6 um fingers
 xp a enb b vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
-
-* wire load
-cwa a vss 5f
-cwb b vss 5f
 .ends tgate
