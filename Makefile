@@ -10,7 +10,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := startup detector tgate settle stability int1_transfer sequencer
 
-.PHONY: test unit signoff layout convert sim pending clean time-ten crossings alpha-sweep cap-check
+.PHONY: test unit signoff layout picture convert sim pending clean time-ten crossings alpha-sweep cap-check
 
 # the test command: unit tests, every sign-off configuration, then what is still open
 test: unit signoff pending
@@ -21,6 +21,10 @@ unit:
 # drawn first integrator and its picture
 layout:
 	$(KLAYOUT_PYTHON) layout/integrator1.py
+
+# picture of the drawn layout for the docs
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py
 
 signoff: layout
 	@for config in $(CONFIGS); do \

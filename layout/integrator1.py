@@ -31,7 +31,7 @@ DEVICE_GAP = 1.2
 # MIM array
 UNIT = 15.7
 MARGIN = 0.14
-CAP_GAP = 7.2
+CAP_GAP = 10.2
 ROW_GAP = 2.0
 FRAME = 1.5
 
@@ -47,6 +47,10 @@ ARRAY = [
     "NehfDfheP",
     "gbPdNcPaN",
 ]
+
+
+# Nets that hold charge between sampling and transfer, whose columns get vss shields
+SENSITIVE = re.compile(r"xnetwork_t(in|fb)_|sum_[ab]$|ota_in[pn]$")
 
 
 def grid(value):
@@ -137,7 +141,8 @@ class Transistor:
 
     @property
     def span(self):
-        return self.x0 - 0.75, max(self.x0 + self.width + 0.1, self.x0 + 2.0)
+        guarded = sum(bool(SENSITIVE.search(net)) for net in (self.drain, self.gate, self.source))
+        return self.x0 - 0.75, max(self.x0 + self.width + 0.1, self.x0 + 2.0 + 1.2 * guarded)
 
     def straps(self, y0):
         top = y0 + self.finger
@@ -180,17 +185,42 @@ def main():
     elements = flatten(parts, "integrator1")
     ports = parts["integrator1"]["ports"]
     draw = Drawing()
-    used = set()
+    used, guard_slots = set(), set()
     pins = []
+    guarded = []
 
     def free(x0, x1):
         first, last = math.ceil((x0 - SLOT / 2) / SLOT), math.floor((x1 - SLOT / 2) / SLOT)
         return [index for index in range(first, last + 1) if index not in used]
 
+    def choose(x0, x1, nets):
+        """Columns for the nets in the range, a sensitive one with a shield on each side, or None."""
+        taken, guards, found = set(), set(), []
+        for net in nets:
+            for index in free(x0, x1):
+                if index in taken or index in guards:
+                    continue
+                if SENSITIVE.search(net):
+                    if any(side in used and side not in guard_slots or side in taken for side in (index - 1, index + 1)):
+                        continue
+                    guards |= {index - 1, index + 1}
+                found.append(index)
+                taken.add(index)
+                break
+            else:
+                return None
+        return found
+
     def take(index, net, y, above):
         assert index not in used
         used.add(index)
         pins.append((net, index, y, above))
+        if SENSITIVE.search(net):
+            for side in (index - 1, index + 1):
+                assert side not in used or side in guard_slots, net
+                used.add(side)
+                guard_slots.add(side)
+                guarded.append((side, net, y, above))
 
     mims = [e for e in elements if e[1] == "cap_mim_m3_1"]
     fets = [Transistor(*e) for e in elements if e[1] != "cap_mim_m3_1"]
@@ -215,8 +245,11 @@ def main():
     # Count the channel's nets
     nets = sorted({n for t in fets for n in (t.drain, t.gate, t.source)} | {n for m in mims for n in m[2]} | {"vss", "vdd"})
     track_of = {net: index for index, net in enumerate(nets)}
-    channel_y1 = channel_y0 + (len(nets) + 1) * TRACK
-    track_y = {net: channel_y0 + (index + 1) * TRACK for net, index in track_of.items()}
+    # Every track lies between two vss shields, because a held top plate next to a moving
+    # bottom plate or switch line over 300 um picks up 10 to 17 fF.
+    channel_y1 = channel_y0 + (2 * len(nets) + 2) * TRACK
+    track_y = {net: channel_y0 + (2 * index + 2) * TRACK for net, index in track_of.items()}
+    shields = [channel_y0 + (2 * index + 1) * TRACK for index in range(len(nets) + 1)]
     print(f"channel of {len(nets)} nets from y = {channel_y0:.1f} to {channel_y1:.1f} um")
 
     # Place the MIM array above the channel
@@ -250,16 +283,18 @@ def main():
 
     # inner units, two columns each in the gap on their left
     columns, lines = len(ARRAY[0]) + 2, len(ARRAY) + 2
-    for column in range(columns):
-        for line in range(lines):
-            px, py = array_x0 + column * pitch_x, array_y0 + line * pitch_y
-            inner = 0 < column < columns - 1 and 0 < line < lines - 1
-            if not inner:
-                continue
+    for column in range(1, columns - 1):
+        px = array_x0 + column * pitch_x
+        plates = []
+        for line in range(1, lines - 1):
             key = ARRAY[len(ARRAY) - line][column - 1]
-            top, bottom = ("vss", "vss") if key == "D" else groups[key].pop(0)[2][:2]
-            window = free(px - CAP_GAP + 1.45, px - 1.45)
-            top_slot, bottom_slot = window[0], window[1]
+            plates.append(("vss", "vss") if key == "D" else tuple(groups[key].pop(0)[2][:2]))
+        wanted = [top for top, _ in plates] + [bottom for _, bottom in plates]
+        chosen = choose(px - CAP_GAP + 1.45, px - 1.45, wanted)
+        assert chosen, f"gap left of column {column} is too narrow"
+        for line, (top, bottom) in enumerate(plates, start=1):
+            py = array_y0 + line * pitch_y
+            top_slot, bottom_slot = chosen[line - 1], chosen[line - 1 + len(plates)]
             take(top_slot, top, py + 4.0, True)
             take(bottom_slot, bottom, py + 10.0, True)
             draw_unit(px, py, UNIT, top_slot, bottom_slot, 4.0, 10.0)
@@ -316,15 +351,15 @@ def main():
     for index in order:
         x = 2.0
         for t in rows[index]:
+            wanted = [t.gate, t.source, t.drain]
             while True:
                 t.x0 = x + 0.75
-                window = free(t.span[0] + 0.2, t.span[1] - 0.2)
-                if len(window) >= 3:
+                window = choose(t.span[0] + 0.2, t.span[1] - 0.2, wanted)
+                if window:
                     break
                 x += SLOT
             straps = t.straps(bases[index])
-            for key, slot in zip("gsd", window):
-                net = {"g": t.gate, "s": t.source, "d": t.drain}[key]
+            for key, slot, net in zip("gsd", window, wanted):
                 take(slot, net, straps[key], False)
                 draw.square("via1", slot_x(slot), straps[key], 0.15)
             x = t.span[1] + DEVICE_GAP - 0.85
@@ -354,6 +389,21 @@ def main():
         rail = free(left + 0.2, right - 0.2)[-1]
         take(rail, "vdd" if pfet else "vss", y0 - 1.425, False)
         draw.square("via1", slot_x(rail), y0 - 1.425, 0.15)
+
+    # Shields, tied to the vss track by a met2 spine left of every column
+    spine = slot_x(-3)
+    right = slot_x(max(used)) + 0.2
+    for y in shields + [track_y["vss"]]:
+        draw.box("met3", spine - 0.2, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        draw.square("via2", spine, y, 0.2)
+    draw.box("met2", spine - COLUMN / 2, shields[0] - 0.2, spine + COLUMN / 2, shields[-1] + 0.2)
+
+    # Column shields, each tied to the shield track next to its net's track
+    for side, net, y, above in guarded:
+        x = slot_x(side)
+        end = track_y[net] + (TRACK if above else -TRACK)
+        draw.box("met2", x - COLUMN / 2, min(y, end) - 0.3, x + COLUMN / 2, max(y, end) + 0.3)
+        draw.square("via2", x, end, 0.2)
 
     # Channel: a met3 track per net, a met2 column per pin
     for net in nets:
