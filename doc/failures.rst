@@ -256,3 +256,29 @@ Second integrator hold phase margin 56 degrees
 
 OTA gain 58 dB at the fast corner
    Raising the cascode current to speed up slewing cost gain. Fix: the original current split.
+
+Layout
+------
+
+Placement of the first integrator never ended
+   The layout script places each transistor where its gate, source and drain find free
+   columns under their straps. A 0.5 um device's straps covered only two column positions, so
+   the search moved it along the row for ever. Fix: straps are at least 2.75 um long, and
+   1.2 um longer for each net that needs shield columns.
+
+Dummy top plates not enclosed at their vias
+   The met4 tabs from the dummy ring's top plates ended at the centre of their via3 on the
+   frame. KLayout reported 28 m4.3_a errors and Magic 140 met4.3 errors. Fix: each tab runs
+   0.3 um past its via.
+
+Extracted integrator stepped 2.6 to 3.4 % short
+   The first drawn integrator passed DRC and LVS, but ``int1_alone`` gave err_pct_max of
+   2.83 % at typical, 2.62 % at slow and 3.39 % at fast on the extracted netlist, against
+   0.04 % on the schematic at typical. Every net had one met3 track in a shared channel and
+   one met2 column per pin, so held top plates and summing nodes ran beside moving bottom
+   plates and switch lines: 17 fF from bin_tr2 to tfb_pk1 on neighbouring tracks, 16.6 fF
+   from bfb_tr2 to sum_b, 12.3 fF from xf2 to tin_pk2 against 2.1 fF to tin_tr2. A vss
+   shield between every two tracks alone made it worse (6.9 % at typical), because the taller
+   channel lengthened the neighbouring columns. Fix: the shield tracks, and a vss shield
+   column on each side of every column of a top plate, summing node or OTA input, tied to the
+   shield next to its net's track. The extracted step error is 0.34 % at typical.
