@@ -257,8 +257,11 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 | `make crossings` | each block's shortest bench at the four corner crossings, outside CI |
 | `make alpha-sweep` | 40-decision whole-circuit runs over the phase between the channels, outside CI |
 | `make cap-check` | the 40-decision run at step caps of 4, 5 and 8 ns against half of each, outside CI |
+| `make layout` | draws the first integrator into `build/gds/integrator1.gds`; `make test` runs it first |
+| `make picture` | redraws `doc/integrator1_layout.png` from that layout |
 
-`.ci/run` installs what the checks use and calls `make test`. The plot above is made by
+The layout script needs KLayout's Python module, which `make` takes from the interpreter in
+`$PYTHON_EXE` when it is set. `.ci/run` installs what the checks use and calls `make test`. The plot above is made by
 `doc/plot_convert.py` from a Convert run's `whole.txt` (it needs matplotlib).
 
 ## Simulation time
