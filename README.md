@@ -113,7 +113,8 @@ current moves its vref in the same way.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated with ngspice at
+Every figure below is from the schematic (that CI run came before the first integrator was
+drawn), simulated with ngspice at
 the three corners of the specification by `signoff run signoff/nenro.toml` in the CI run of
 2026-12-21 on a clean clone (commit 1cd7016, the same circuit as now). The follow row was not
 measured in CI; its last whole runs were made with the first sequencer.
@@ -189,6 +190,49 @@ integrators' reset below (schematic, the typical convert_pos run of the CI run o
 plotted by `doc/plot_convert.py`).
 
 ![Typical Convert run](doc/convert_typical.png)
+
+## First integrator layout
+
+![First integrator layout](doc/integrator1_layout.png)
+
+The first integrator is drawn by `layout/integrator1.py` with plain klayout.db shapes. The
+script reads the schematic (the integrator, its OTA and both switches) and places every
+device, so a change of size there is drawn on the next `make layout`. The MIM array sits at
+the top, a routing channel in the middle, and three transistor rows at the bottom: regular
+nfets, lvt nfets under one lvtn layer, and pfets in one n-well, each row with its own tap rail.
+
+The 26 units of 0.5 pF form a 3 by 9 array inside a ring of 28 dummies, whose plates are tied
+to a met3 frame on vss. The centre unit is a dummy too. Each 1 pF pair is point-symmetric
+about the centre, and the two 2.5 pF caps are each other's point image, so every group has its
+centroid on the centre. The top row of the map is drawn at the top:
+
+| Row | Units, left to right |
+|---|---|
+| top | cint_p, cin_pk1, cint_n, cfb_pk1, cint_p, cfb_tr1, cint_n, cin_tr1, cfb_pk2 |
+| middle | cint_n, cin_pk2, cfb_tr2, cin_tr2, dummy, cin_tr2, cfb_tr2, cin_pk2, cint_p |
+| bottom | cfb_pk2, cin_tr1, cint_p, cfb_tr1, cint_n, cfb_pk1, cint_p, cin_pk1, cint_n |
+
+Every net has one met3 track in the channel, and every device or capacitor terminal one met2
+column down or up to it. A vss track lies between every two tracks, and each column of a top
+plate, a summing node or an OTA input has a vss column on both sides. Without the column
+shields the extracted integrator stepped 2.6 to 3.4 % short (see the failures, Layout).
+
+`signoff run signoff/integrator1.toml` judges the block alone: DRC in the kit's KLayout deck
+and Magic's full rules, LVS, extraction (capacitance only), one row and the planted layout
+fault. In `signoff/nenro.toml` the cell has its layout key, so every bench that instantiates
+integrator1 simulates the extraction. The benches `settle` and `stability` open the loop at
+the OTA and instantiate its parts, so they still simulate the schematic, which now carries no
+wire loads. The figures below are from runs on 2026-12-21 at commit 1e9e575's layout.
+
+| Figure | Extracted | Schematic | Run |
+|---|---|---|---|
+| DRC errors, KLayout and Magic | 0 | | `signoff run -j 2 signoff/integrator1.toml` |
+| LVS | 162 devices and 47 ports match | | same |
+| area | 131,660 um2 | | same |
+| int1_alone err_pct_max (limit 1 %) | 0.336 typical, 0.614 slow, 0.321 fast | 0.041 typical | same; schematic from `signoff sim --schematic` |
+| int1_transfer err_pct_max (limit 1 %) | 0.531 | 0.116 | `signoff sim signoff/nenro.toml int1_transfer --corner typical` |
+| int1_transfer summing_cm_offset_mv | -51.7 | -42.0 | same |
+| int1_transfer supply_ua | 130.4 | 129.3 | same |
 
 ## Corner crossings
 
@@ -323,4 +367,4 @@ is not built yet, with its measured value or its reason; `make test` prints it. 
   decisions after a missed request at 120 degrees, and a lock-up after 34 us at 0 degrees,
   where both troughs fell in one time step and the mutex stayed balanced;
 - not built yet: the model and its rows, the resolve bench, the decimator and its flow, the
-  drawn first integrator, the second circuit fault, and the layout and logic faults.
+  second circuit fault and the logic fault.
