@@ -8,7 +8,9 @@
 * gap near 1.0 V in which neither device has much overdrive. Bodies stay on the rails because
 * an off bottom-plate switch holds up to 0.63 V across it, either way round. The lvt bins
 * shorter than 0.35 um have a higher threshold at ss, so 0.35 um conducts best in the gap.
-xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* pfet at the shortest length, in 6 um fingers
-xp a enb b vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+* Fingers of 10 and 12 um, as drawn: the extraction has a device per finger, and 24 fingers a
+* switch would double the first integrator's device count in the whole-circuit runs.
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* pfet at the shortest length
+xp a enb b vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 .ends tgate

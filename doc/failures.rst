@@ -282,3 +282,12 @@ Extracted integrator stepped 2.6 to 3.4 % short
    channel lengthened the neighbouring columns. Fix: the shield tracks, and a vss shield
    column on each side of every column of a top plate, summing node or OTA input, tied to the
    shield next to its net's track. The extracted step error is 0.34 % at typical.
+
+Extraction held five times the schematic's transistors
+   Magic extracts one device per finger, and the first drawing used fingers of at most 6 um
+   with the sampling switches' 8 and 16 fingers, so the extracted integrator held 675
+   MOSFETs for 132 in the schematic. Every whole-circuit time point loads every device, so
+   that would have added about 45 % to the 1,180 MOSFETs of the Convert runs. Fix: fingers
+   of up to 12 um, and the sampling switch in 4 fingers of 10 um (nfet) and 8 of 12 um (pfet),
+   schematic and layout alike. The extraction holds 354 MOSFETs, and the switch's
+   on-resistance at slow went from 1,628 to 1,708 Ohm (``signoff sim`` of ``tgate``).

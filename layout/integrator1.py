@@ -25,7 +25,7 @@ TRACK_WIDTH = 0.34
 
 # Transistor geometry
 SD = 0.29
-FINGER_MAX = 6.0
+FINGER_MAX = 12.0
 DEVICE_GAP = 1.2
 
 # MIM array
