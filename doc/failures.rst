@@ -281,7 +281,9 @@ Extracted integrator stepped 2.6 to 3.4 % short
    shield between every two tracks alone made it worse (6.9 % at typical), because the taller
    channel lengthened the neighbouring columns. Fix: the shield tracks, and a vss shield
    column on each side of every column of a top plate, summing node or OTA input, tied to the
-   shield next to its net's track. The extracted step error is 0.34 % at typical.
+   shield next to its net's track. The extracted step error is 0.34 % at typical. Shielding
+   only the held nets' tracks, which shortens the channel by 58 um, gave 3.7 % at typical
+   (channel 2's steps 3.6 % long), so every track keeps its shields.
 
 Extraction held five times the schematic's transistors
    Magic extracts one device per finger, and the first drawing used fingers of at most 6 um

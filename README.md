@@ -222,17 +222,23 @@ and Magic's full rules, LVS, extraction (capacitance only), one row and the plan
 fault. In `signoff/nenro.toml` the cell has its layout key, so every bench that instantiates
 integrator1 simulates the extraction. The benches `settle` and `stability` open the loop at
 the OTA and instantiate its parts, so they still simulate the schematic, which now carries no
-wire loads. The figures below are from runs on 2026-12-21 at commit 1e9e575's layout.
+wire loads. The figures below are from runs on 2026-12-21 of the layout in commit 283e554 (see the
+failures, Layout, for the earlier drawings).
 
 | Figure | Extracted | Schematic | Run |
 |---|---|---|---|
 | DRC errors, KLayout and Magic | 0 | | `signoff run -j 2 signoff/integrator1.toml` |
 | LVS | 162 devices and 47 ports match | | same |
-| area | 131,660 um2 | | same |
-| int1_alone err_pct_max (limit 1 %) | 0.336 typical, 0.614 slow, 0.321 fast | 0.041 typical | same; schematic from `signoff sim --schematic` |
-| int1_transfer err_pct_max (limit 1 %) | 0.531 | 0.116 | `signoff sim signoff/nenro.toml int1_transfer --corner typical` |
-| int1_transfer summing_cm_offset_mv | -51.7 | -42.0 | same |
-| int1_transfer supply_ua | 130.4 | 129.3 | same |
+| area | 137,070 um2 | | same |
+| MOSFETs | 354 | 132 | same, in the extracted netlist |
+| int1_alone err_pct_max (limit 1 %) | 0.423 typical, 0.668 slow, 0.366 fast | 0.042 typical | same; schematic from `signoff sim --schematic` |
+| int1_transfer err_pct_max (limit 1 %) | 0.667 | 0.128 | `signoff sim signoff/nenro.toml int1_transfer --corner typical` |
+| int1_transfer summing_cm_offset_mv | -45.1 | -42.5 | same |
+| int1_transfer supply_ua | 131.2 | 129.3 | same |
+
+The extracted steps fall short by 0.4 to 0.7 %, mostly on the large channel 1 step at d = -1
+(0.4996 V against 0.5024 V in int1_transfer). The summing nodes carry about 0.56 pF of wiring
+each, 0.41 pF of it to the vss shields, and the outputs 0.24 pF.
 
 ## Corner crossings
 
