@@ -222,8 +222,8 @@ and Magic's full rules, LVS, extraction (capacitance only), one row and the plan
 fault. In `signoff/nenro.toml` the cell has its layout key, so every bench that instantiates
 integrator1 simulates the extraction. The benches `settle` and `stability` open the loop at
 the OTA and instantiate its parts, so they still simulate the schematic, which now carries no
-wire loads. The figures below are from runs on 2026-12-21 of the layout in commit 283e554 (see the
-failures, Layout, for the earlier drawings).
+wire loads. The figures below are from runs on 2026-12-21 of the layout in commit 283e554
+(the failures, Layout, give the earlier drawings).
 
 | Figure | Extracted | Schematic | Run |
 |---|---|---|---|
@@ -236,9 +236,10 @@ failures, Layout, for the earlier drawings).
 | int1_transfer summing_cm_offset_mv | -45.1 | -42.5 | same |
 | int1_transfer supply_ua | 131.2 | 129.3 | same |
 
-The extracted steps fall short by 0.4 to 0.7 %, mostly on the large channel 1 step at d = -1
-(0.4996 V against 0.5024 V in int1_transfer). The summing nodes carry about 0.56 pF of wiring
-each, 0.41 pF of it to the vss shields, and the outputs 0.24 pF.
+In int1_transfer on the extraction, channel 1's step at d = -1 in the third cycle is 0.4996 V
+against 0.5024 V, and channel 2's at d = +1 in the first cycle -0.13764 V against -0.1376 V.
+The extracted summing nodes carry about 0.56 pF of wiring each (0.41 pF of it to vss), and the
+OTA outputs 0.24 pF.
 
 ## Corner crossings
 
