@@ -180,6 +180,30 @@ Transfers never end at the slow corner
    the cell latched with its output high and the transfer line never fell. Fix: the
    feedback device is gone from that cell.
 
+Sequencer locked up with both troughs in one step
+   At alpha = 0 (``convert_short`` at typical) both channels captured their troughs in the
+   same time step at 34.843 us. Both requests rose together, the mutex's two nand gates stayed
+   balanced with no noise to tip them, neither channel was granted, and no decision followed
+   for the rest of the run. Fix: a 1 um square MIM on one of the mutex's nodes breaks a tie
+   toward the first channel. The same run then made 40 decisions with one transfer of each
+   channel in each.
+
+Strobe less than 2 ns after bit
+   When the quantizer's RC delays became lag cells, strobe rose 0.06 ns (fast) to 2 ns (slow)
+   after bit settled, because bit settles up to 2.3 ns after the comparator's done signal.
+   Fix: a second lag cell before the strobe gate. ``convert_short`` then gives 3.9, 6.2 and
+   4.0 ns at typical, slow and fast.
+
+Done latch set in the trough capture's step
+   In ``convert_short`` at the slow corner, three of 40 decisions came after one channel's
+   transfer only. In the 2 ns step in which the first channel's trough latch was set, the
+   solver also set that channel's done latch, with no grant and no transfer, so its request
+   never rose and the decision waited only for the other channel. The done latch was set
+   from the transfer line's fast path, which the grant raises within the same step. Fix: the
+   done latch is set from the transfer line behind its lag cell, which no step can raise
+   before the grant has been held for 3 ns. The same run then had one bad decision, from the
+   next entry.
+
 Blocks
 ------
 
