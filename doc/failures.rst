@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix
-that is now in the design. Figures are from schematic simulations at the corner named.
+Each entry is a failure met while the circuit was built, with its cause and the fix that is
+now in the design, or the attempts made where it is not fixed. Figures are from schematic
+simulations at the corner named unless an entry says that the first integrator was
+extracted.
 
 Sequencer and simulation
 ------------------------
@@ -204,6 +206,35 @@ Done latch set in the trough capture's step
    before the grant has been held for 3 ns. The same run then had one bad decision, from the
    next entry.
 
+Done and pair-used latches cleared as the transfer ended
+   With the done latch set from the delayed transfer line, the same slow run had one bad
+   decision (23.32 us): the first channel transferred twice and the second waited. In the
+   2 ns step in which the transfer timer expired and the transfer line fell (22.978 us),
+   the solver cleared both latches that the delayed line sets, the done latch and the
+   pair-used latch, with neither of their clears active, so the channel requested again.
+   Each latch's two state nodes swapped within the one step. That needs only 7.5 uA into
+   their 10 fF, and the gates give ten times as much, so the swapped state solves the step's
+   equations as well as the held one. Attempts: ``chgtol = 1e-15`` (the charge tolerance of
+   the step control, 1e-14 by default, is about the whole charge of such a node) and
+   ``trtol = 3`` each removed it from the 47 us slow run, at 1.57 and 2.13 times the run
+   time (1,051 and 1,423 s against 668 s, one run each). Neither fits the CI time, so
+   neither is in the decks. Not fixed; a latch whose feedback cannot carry a node's swing
+   within one step (weak keepers behind strong set and clear devices) is the next design.
+
+Detector with a large input pair, not taken
+   A detector with a 14/14 um first pair, its reference gate on a twin of the
+   differentiator network, a 20 kOhm differentiator resistor and long bias mirrors met the
+   mismatch offset rows at typical (1.41 and 1.33 mV) and both mismatch skew rows at every
+   corner (0.67 to 0.95 ns) on its own benches, with detector_ratio 0.0019 to 0.0037 and
+   detector_skew still 2.4 to 3.2 ns. In ``convert_short`` at typical (extracted first
+   integrator) the small channel's samples then came 21.6 ns after the large channel's
+   (lags 86.3 and 107.9 ns) and sampled_tm_error rose from 0.0060 to 0.030, 0.032 at fast,
+   and the slow run made 39 decisions instead of 40. The whole circuit loads the detector
+   differently from its bench, and that was not traced. The design stays on the earlier
+   detector; this one is kept on the branch ``det2``. An earlier cut that stored the first
+   stage's offset after every falling edge (branch ``det``) was not taken because its
+   storage switch puts a switched load on vref.
+
 Blocks
 ------
 
@@ -317,3 +348,35 @@ Extraction held five times the schematic's transistors
    of up to 12 um, and the sampling switch in 4 fingers of 10 um (nfet) and 8 of 12 um (pfet),
    schematic and layout alike. The extraction holds 354 MOSFETs, and the switch's
    on-resistance at slow went from 1,628 to 1,708 Ohm (``signoff sim`` of ``tgate``).
+
+Rows missed after three attempts
+--------------------------------
+
+These rows stay in ``signoff/pending`` with their best figures. Each is listed with the
+entries above that record its attempts.
+
+pos_transfers_per_decision, neg_transfers_per_decision and the transfer_tm_error rows
+   Every decision that does not follow one transfer of each channel was traced to a step in
+   which the solver set or cleared a sequencer latch with no input of that latch active.
+   Attempts: requests that wait for the transfer timer ("Grant met a transfer latch still
+   held in reset"), the done latch set behind a lag cell ("Done latch set in the trough
+   capture's step"), and a tighter step control ("Done and pair-used latches cleared as the
+   transfer ended"), which removes the fault at 1.57 to 2.13 times the run time. The
+   transfer error rows miss only through these decisions: wherever every decision follows
+   one transfer of each channel, the replayed loop gives the circuit's own mean.
+
+pos_sampled_tm_error and neg_sampled_tm_error
+   A threshold of V referred to the differentiator output costs about 4e-3 of TM per mV at
+   the measured lag (95 ns at 1 MHz, typical), and a skew of 1 ns about 1.4e-3. The present
+   detector's threshold (about 0.5 mV) and the measured skew (1.5 to 2.1 ns in 47 us runs)
+   give 0.004 to 0.005, close to the 0.0060 of the typical run. Attempts: each detector on a
+   reference of its own and a retrack at a fixed time after each trough ("Small channel
+   sampled late, moved by the large channel"), the sampling switch widened to meet
+   tgate_ron ("Sampling switch 14.3 kOhm at the slow corner"), and a detector with a large
+   input pair ("Detector with a large input pair, not taken"), which read 0.030.
+
+detector_skew
+   Attempts: a smaller decision stage with a third preamplifier ("Detector decision stage
+   slow and slope-dependent"), and on the branch ``det2`` bleed currents, a high-threshold
+   inverter and a sixth preamplifier, which cut the fast corner's skew from 3.4 to 2.1 ns in
+   a diagnostic deck but raised the ratio error at slow to 0.0074.
