@@ -28,7 +28,9 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - ``convert_pos`` at alpha = 30 degrees, every corner, in CI (tm_error 0.0159, 0.0081
        and 0.0159 at typical, slow and fast in the CI run of 2026-12-21).
        ``follow`` at alpha = 330 degrees is stopped after 20 minutes in CI; it was run once
-       outside CI at each corner (0.0081, 0.0159 and 0.0159). ``make alpha-sweep`` runs 40-decision runs in
+       outside CI at each corner (0.0081, 0.0159 and 0.0159). In the CI run of commit
+       998949f, with the extracted first integrator, convert_neg gave 0.0081 at typical and
+       fast; the other four Convert runs did not finish in 110 minutes. ``make alpha-sweep`` runs 40-decision runs in
        10 degree steps at typical and 30 degree steps at slow and fast, not the 5 degree steps
        of the plan.
    * - 2
@@ -65,7 +67,9 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - serious
      - An internal decide sequence fires the StrongARM; the strobe rises one delay after the
        decision is latched and falls with the comparator's reset.
-     - Whole-circuit benches print ``bit_to_strobe_ns``.
+     - Whole-circuit benches print ``bit_to_strobe_ns``. With a second lag cell before the
+       strobe gate, convert_neg gave 3.74 ns at typical and 2.94 ns at fast in the CI run of
+       commit 998949f, and ``convert_short`` 6.2 ns at slow.
    * - 6
      - A missed or extra comparator edge locks the sequencer.
      - serious
@@ -115,8 +119,9 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - Each channel has its own matched reference with its own divider and decoupling, so
        each channel's ripple scales with its own amplitude and cancels in the ratio.
      - ``startup`` prints each reference's ripple under its channel's draw (115 and 31 mV,
-       in the ratio of the amplitudes). The whole circuit at alpha = 0 and 180 degrees has not
-       been run.
+       in the ratio of the amplitudes). ``convert_short`` at alpha = 0 (typical, extracted
+       first integrator, commit f1f8d48) gives sampled_tm_error 0.0019 with one transfer of
+       each channel per decision; 180 degrees was not run on the present design.
    * - 14
      - No block generates the power-on reset, and reset does not wait for the bias.
      - serious
@@ -174,7 +179,10 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
        capture, or at the end of its own transfer if that comes later. The detector's
        threshold is still about 0.5 mV referred to its differentiator output.
      - ``make alpha-sweep`` prints ``sampled_tm_error`` and ``transfers_per_decision`` over
-       the channel phase.
+       the channel phase. It was run in part (typical, commit f1f8d48, extracted first
+       integrator): one transfer of each channel per decision at 0, 30, 60, 90 and 120
+       degrees, sampled_tm_error 0.0019, 0.0060, 0.0048, 0.0055 and 0.0065; the other angles
+       and the slow and fast corners were not run.
    * - 20
      - ``sampled_tm_error`` read at the pins misses the switch's tracking lag.
      - moderate
@@ -190,7 +198,9 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - CI's whole-circuit runs hold only on 8 cores and miss the 30 minute aim.
      - moderate
      - The README records the CI wall time and says that the aim is missed.
-     - CI wall time in the README.
+     - CI wall time in the README: 69 minutes for commit 1cd7016, about 112 minutes for
+       commit 998949f, whose extracted first integrator makes each whole-circuit point about
+       1.3 times as costly.
    * - 23
      - The sequencer's order depends on the step.
      - serious
@@ -198,10 +208,11 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
        effect within one solver step: every such loop runs through a ramp timer or a lag
        cell, and each request waits for the transfer timer to clear.
      - The sequencer bench with deleted and added edges is clean at typical, slow and fast and
-       at ff, 1.7 V, 85 C, where the first sequencer failed. The CI run of 2026-12-21 still
-       shows decisions after a missed request in the Convert runs (9 and 8 of 256 at slow, 1
-       at typical and fast), listed in ``signoff/pending``. 40-decision runs at typical over
-       the channel phase are clean at 60, 180, 240 and 300 degrees, hold two decisions after a
-       missed request at 120 degrees, and lock up after 34 us at 0 degrees; the slow and fast
-       corners and the full ``make alpha-sweep`` were not run. ``make cap-check`` was not
-       rerun (22 us runs at 4 and 8 ns still failed).
+       at ff, 1.7 V, 85 C, where the first sequencer failed. The decisions that did not follow
+       one transfer of each channel were traced in 47 us runs at slow to steps in which the
+       solver set or cleared a latch with no input active (``doc/failures.rst``). The done
+       latch is now set behind a lag cell and the mutex breaks a tie toward the first channel;
+       latches with weak keepers (branch ``latch``) removed the rest in ``convert_short`` at
+       typical, slow and fast, but are not merged because they make the runs 1.25 times
+       longer. In the CI run of commit 998949f convert_neg at fast still held one such decision. ``make cap-check`` was not rerun; with the weak-keeper latches a 4 ns
+       cap saved only 4 to 6 % of the run time.

@@ -218,8 +218,16 @@ Done and pair-used latches cleared as the transfer ended
    the step control, 1e-14 by default, is about the whole charge of such a node) and
    ``trtol = 3`` each removed it from the 47 us slow run, at 1.57 and 2.13 times the run
    time (1,051 and 1,423 s against 668 s, one run each). Neither fits the CI time, so
-   neither is in the decks. Not fixed; a latch whose feedback cannot carry a node's swing
-   within one step (weak keepers behind strong set and clear devices) is the next design.
+   neither is in the decks. A latch whose state node is held only by a keeper of at most
+   4 uA into 20 fF, behind strong set and clear devices, cannot swap within one step. With
+   it (branch ``latch``) the sequencer bench was clean at three corners, and
+   ``convert_short`` with the extracted first integrator made 40 decisions with one
+   transfer of each channel in each at typical, slow and fast (sampled_tm_error 0.0062,
+   0.0056 and 0.0084). It also took about 1.25 times as long (1,187 to 1,223 s against 845
+   to 1,054 s for the same runs with the present latches, eight runs at once), which would
+   put the 278 us slow Convert run near two hours, so it is not merged yet. A 4 ns step
+   cap saved only 4 to 6 % with it (1,117 and 1,148 s at fast and slow), because switching
+   events, not the cap, set most steps.
 
 Detector with a large input pair, not taken
    A detector with a 14/14 um first pair, its reference gate on a twin of the
@@ -349,6 +357,17 @@ Extraction held five times the schematic's transistors
    schematic and layout alike. The extraction holds 354 MOSFETs, and the switch's
    on-resistance at slow went from 1,628 to 1,708 Ohm (``signoff sim`` of ``tgate``).
 
+Extracted integrator misses int1_transfer at the slow corner
+   In the CI run of 2026-12-21 (commit 998949f) ``int1_transfer`` on the extracted first
+   integrator gave err_pct_max of 0.67 % at typical, 1.18 % at slow and 0.42 % at fast,
+   against 0.14, 0.52 and 0.11 % on the schematic before the layout. The extraction adds
+   about 0.56 pF of wiring to each summing node (0.41 pF of it to the vss shields) and
+   0.24 pF to each OTA output. That lowers the feedback factor of a transfer and so its
+   settling, most at slow, where the OTA is weakest; this was not traced further. Not fixed:
+   narrower shields, or shield
+   columns only beside the nets that move, would take wiring off the summing nodes; the row
+   is listed in ``signoff/pending``.
+
 Rows missed after three attempts
 --------------------------------
 
@@ -360,8 +379,9 @@ pos_transfers_per_decision, neg_transfers_per_decision and the transfer_tm_error
    which the solver set or cleared a sequencer latch with no input of that latch active.
    Attempts: requests that wait for the transfer timer ("Grant met a transfer latch still
    held in reset"), the done latch set behind a lag cell ("Done latch set in the trough
-   capture's step"), and a tighter step control ("Done and pair-used latches cleared as the
-   transfer ended"), which removes the fault at 1.57 to 2.13 times the run time. The
+   capture's step"), and a tighter step control or latches with weak keepers ("Done and
+   pair-used latches cleared as the transfer ended"), which remove the fault at 1.25 to 2.13
+   times the run time. The
    transfer error rows miss only through these decisions: wherever every decision follows
    one transfer of each channel, the replayed loop gives the circuit's own mean.
 
