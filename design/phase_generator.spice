@@ -34,10 +34,8 @@ xtrt rb bexp bexpb vbp vdd vss tmrl
 * Set late, so the request holds the grant until the transfer latch has settled.
 xlu xd settled u ub vdd vss latch
 
-* Transferred in this cycle. Set from the delayed transfer line, which only a grant held for
-* a lag cell's delay can raise: at the slow corner the solver once set a latch fed by the
-* grant's fast path in the same 2 ns step as the trough capture, with no transfer. The decision
-* gate sees xs rise first.
+* Transferred in this cycle. Set from the transfer line behind its lag cell, which no solver
+* step can raise before a grant has been held for 3 ns; the decision gate sees xs rise first.
 xld xd clr rin d db vdd vss latch2
 
 * request, while the other channel is idle and no strobe runs
