@@ -8,7 +8,8 @@
 
 * Cap the step at 2 ns, because the solver's own error control lets a fast logic sequence
 * pass inside one step; make cap-check tests a larger cap against half of it.
-.param tmax=2n
+.param tmax_production=2n
+.param tmax={tmax_production}
 .options klu bypass=1
 * Damp the trapezoidal rule: its ringing over a 2 ns step flipped latches with no input active.
 .options xmu=0.4
