@@ -3,6 +3,8 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/nenro.toml
+comma := ,
+space := $(empty) $(empty)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 JOBS ?= $(shell nproc)
@@ -10,7 +12,8 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := startup detector tgate settle stability int1_transfer sequencer
 
-.PHONY: test unit signoff layout picture convert sim pending clean time-ten crossings alpha-sweep cap-check
+.PHONY: test unit signoff layout picture convert sim pending clean time-ten crossings alpha-sweep cap-check \
+	convergence
 
 # the test command: unit tests, every sign-off configuration, then what is still open
 test: unit signoff pending
@@ -36,13 +39,22 @@ pending:
 	@echo "signoff/pending, every row not yet met or not yet built:"
 	@cat signoff/pending
 
+# Run one bench at one corner and print its figures and rows. A missed row is printed, not
+# returned as an error; a run that printed no figures is one.
+define bench-run
+	@mkdir -p build
+	@signoff sim $(CONFIG) $(1) --corner $(2) > build/$(1).$(2).txt 2>&1; \
+		cat build/$(1).$(2).txt; \
+		grep -q "^$(1) $(2): " build/$(1).$(2).txt || { echo "$(1) printed no figures at $(2)"; exit 1; }
+endef
+
 # typical Convert run with its figures
 convert:
-	signoff sim $(CONFIG) convert_pos --corner typical
+	$(call bench-run,convert_pos,typical)
 
 # any bench at one corner: make sim BENCH=follow CORNER=slow
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(call bench-run,$(BENCH),$(CORNER))
 
 clean:
 	rm -rf build
@@ -65,6 +77,21 @@ alpha-sweep:
 	signoff sim $(CONFIG) convert_short -j $(JOBS) --out build/alpha_typical --corner typical --at alpha=$(ALPHAS_FINE) | tee build/alpha_typical.txt
 	signoff sim $(CONFIG) convert_short -j $(JOBS) --out build/alpha_slow --corner slow --at alpha=$(ALPHAS_COARSE) | tee build/alpha_slow.txt
 	signoff sim $(CONFIG) convert_short -j $(JOBS) --out build/alpha_fast --corner fast --at alpha=$(ALPHAS_COARSE) | tee build/alpha_fast.txt
+
+# production solver settings against themselves at half the cap and against a fine reference,
+# at the three whole-circuit operating points and every corner, outside CI; follow goes first,
+# because its reference runs are the longest
+CONVERGENCE := benches/convergence.toml
+CONVERGENCE_BENCHES := convergence_follow convergence_pos convergence_neg
+CONVERGENCE_CORNERS := typical slow fast
+
+convergence: layout
+	@mkdir -p build
+	signoff sim $(CONVERGENCE) $(CONVERGENCE_BENCHES) -j $(JOBS) --out build/convergence \
+		--corner $(subst $(space),$(comma),$(CONVERGENCE_CORNERS)) --at setting=0,1,2,3
+	@$(PYTHON) -m nenro.convergence build/convergence $(addprefix --bench ,$(CONVERGENCE_BENCHES)) \
+		$(addprefix --corner ,$(CONVERGENCE_CORNERS)) > build/convergence.txt; \
+		status=$$?; cat build/convergence.txt; exit $$status
 
 # each larger step cap against half of it, on the 40-decision run at typical
 cap-check:
