@@ -106,7 +106,8 @@ def summarize(run, vdd, start):
 
 
 def channel_shift(candidate, against, channel):
-    """Mean time from each opening of one run to the nearest of the other, and unmatched count."""
+    """Mean and largest time from each opening of one run to the nearest of the other, and the
+    number of openings left unmatched."""
     shifts, unmatched = [], 0
     for line in OPENINGS[channel]:
         times, reference = candidate[line], against[line]
@@ -118,17 +119,19 @@ def channel_shift(candidate, against, channel):
     shifts = np.concatenate(shifts)
     if shifts.size == 0:
         raise ValueError(f"no opening of channel {channel} matches the other run")
-    return float(shifts.mean()), unmatched
+    return float(shifts.mean()), float(np.abs(shifts).max()), unmatched
 
 
 def compare(candidate, against, limits):
     """Differences of one run from another, each against its limit."""
     skew_limit, shift_limit, tm_limit, residual_limit = limits
-    shift1, unmatched1 = channel_shift(candidate["openings"], against["openings"], 1)
-    shift2, unmatched2 = channel_shift(candidate["openings"], against["openings"], 2)
+    shift1, largest1, unmatched1 = channel_shift(candidate["openings"], against["openings"], 1)
+    shift2, largest2, unmatched2 = channel_shift(candidate["openings"], against["openings"], 2)
     result = {
         "shift1": shift1,
         "shift2": shift2,
+        "largest1": largest1,
+        "largest2": largest2,
         "skew": abs(shift1 - shift2),
         "tm": abs(candidate["sampled_tm"] - against["sampled_tm"]),
         "residual": abs(candidate["residual"] - against["residual"]),
@@ -211,7 +214,8 @@ def main(argv=None):
     verdict = True
     lines = ["| Bench | Corner | Settings | Points | Iterations | Seconds | Sampled TM | Residual (mV) |",
              "|---|---|---|---|---|---|---|---|"]
-    comparisons = ["| Bench | Corner | Run | Against | Shift 1 (ns) | Shift 2 (ns) | Skew (ns) | TM | Residual (mV) | Unmatched | Verdict |",
+    comparisons = ["| Bench | Corner | Run | Against | Shift 1, largest (ns) | Shift 2, largest (ns) | Skew (ns)"
+                   " | TM | Residual (mV) | Unmatched | Verdict |",
                    "|---|---|---|---|---|---|---|---|---|---|---|"]
     for bench in args.bench:
         for corner in args.corner:
@@ -231,8 +235,10 @@ def main(argv=None):
                              f" | {summary['residual'] * 1e3:.3f} |")
             for candidate, against, result in rows:
                 comparisons.append(
-                    f"| {bench} | {corner} | {candidate} | {against} | {result['shift1'] * 1e9:+.3f}"
-                    f" | {result['shift2'] * 1e9:+.3f} | {result['skew'] * 1e9:.3f} | {result['tm']:.5f}"
+                    f"| {bench} | {corner} | {candidate} | {against}"
+                    f" | {result['shift1'] * 1e9:+.3f}, {result['largest1'] * 1e9:.3f}"
+                    f" | {result['shift2'] * 1e9:+.3f}, {result['largest2'] * 1e9:.3f}"
+                    f" | {result['skew'] * 1e9:.3f} | {result['tm']:.5f}"
                     f" | {result['residual'] * 1e3:.3f} | {result['unmatched']}"
                     f" | {'pass' if result['passed'] else 'FAIL'} |")
     print("\n".join(lines))

@@ -133,3 +133,14 @@ def test_run_cost_reads_rusage(tmp_path):
     log.write_text("Total elapsed time (seconds) = 183.2 \nTransient iterations = 41234\n"
                    "Accepted timepoints = 10086\n")
     assert convergence.run_cost(str(log)) == {"points": 10086.0, "iterations": 41234.0, "seconds": 183.2}
+
+
+def test_largest_shift_picks_the_worst_opening():
+    # channel 2's trough opens 3 ns late and its peak on time
+    reference = summary(shifted(0.0, 0.0))
+    lags = {1: LAGS[1], 2: (LAGS[2][0], LAGS[2][1] + 3e-9)}
+    result = convergence.compare(summary(whole_run(PATTERN, lags=lags)), reference, (1e-9, 2e-9, 1.0, 1.0))
+    assert result["largest2"] == pytest.approx(3e-9, abs=0.02e-9)
+    peaks, troughs = (reference["openings"][line].size for line in ("tt_pk2", "tt_tr2"))
+    assert result["shift2"] == pytest.approx(3e-9 * troughs / (peaks + troughs), abs=0.02e-9)
+    assert result["largest1"] < 0.02e-9
