@@ -59,7 +59,7 @@ bchop_x_b chop_x_b 0 v={vdd}-v(chop_x)
 bload2_b load2_b 0 v={vdd}-v(load2)
 
 * OTA and its network, joined through the loop probe at the OTA outputs
-xota vdd 0 ota_inp ota_inn drive_p drive_n vcm_out ib pd rst cm_ph1 cm_ph2 cmfb cmfb ota
+xota vdd 0 ota_inp ota_inn drive_p drive_n vcm_out ib pd rst cm_ph1 cm_ph2 cmfb cmfb ota_wired
 xnetwork vdd 0 in1 in2 vcm_in1 vcm_in2 y1p y1n sum_a sum_b ota_inp ota_inn load_p load_n tt_pk1
 + tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b tt_pk2
 + tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b chop_d

@@ -57,7 +57,7 @@ btb_s2_b tb_s2_b 0 v={vdd}-v(tb_s2)
 bxf_s2_b xf_s2_b 0 v={vdd}-v(xf_s2)
 
 * first integrator with a probe in its CMFB loop
-xota1 vdd 0 ota1_inp ota1_inn ota1_outp ota1_outn vcm_out ib1 pd rst cm_ph1 cm_ph2 cm1_sense cm1_gate ota
+xota1 vdd 0 ota1_inp ota1_inn ota1_outp ota1_outn vcm_out ib1 pd rst cm_ph1 cm_ph2 cm1_sense cm1_gate ota_wired
 xnetwork1 vdd 0 in1 in2 vcm_in1 vcm_in2 y1p y1n sum1_a sum1_b ota1_inp ota1_inn ota1_outp ota1_outn
 + tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b 0 vdd tt_pk2
 + tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b 0 vdd 0 vdd 0 vdd chop_d chop_d_b chop_x
@@ -66,7 +66,7 @@ vprobe_cm1 cm1_sense cm1_gate dc 0 ac 0
 iprobe_cm1 0 cm1_gate dc 0 ac 0
 
 * second integrator with probes at its OTA outputs and in its CMFB loop
-xota2 vdd 0 sum2_b sum2_a drive2_p drive2_n vcm_out ib2 pd rst cm_ph1 cm_ph2 cm2_sense cm2_gate ota
+xota2 vdd 0 sum2_b sum2_a drive2_p drive2_n vcm_out ib2 pd rst cm_ph1 cm_ph2 cm2_sense cm2_gate ota_wired
 xnetwork2 vdd 0 y1p y1n vcm_out y2p y2n sum2_a sum2_b tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b rst
 + rst_b int2_network
 vprobe2_p drive2_p y2p dc 0 ac 0

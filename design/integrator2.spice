@@ -68,13 +68,7 @@ cw_vcm_out vcm_out vss 4f
 + rst rst_b cm_ph1 cm_ph2
 * sum_a integrates onto y2p, so it drives the inverting input
 * The network is a subcircuit of its own so that a loop bench can open it at the OTA outputs.
-xota vdd vss sum_b sum_a y2p y2n vcm_out ib pd rst cm_ph1 cm_ph2 cmfb cmfb ota
+xota vdd vss sum_b sum_a y2p y2n vcm_out ib pd rst cm_ph1 cm_ph2 cmfb cmfb ota_wired
 xnetwork vdd vss y1p y1n vcm_out y2p y2n sum_a sum_b tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b rst
 + rst_b int2_network
-
-* OTA wire loads and sense-capacitor bottom plate on its ports
-cw_ota_y2p y2p vss 5f
-cw_ota_y2n y2n vss 5f
-cw_ota_ib ib vss 5f
-cw_ota_cmfb cmfb vss 14f
 .ends integrator2

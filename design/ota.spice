@@ -1,8 +1,8 @@
 * Folded-cascode OTA with switched-capacitor CMFB
 
-.subckt ota vdd vss inp inn outp outn vcm ib pd rst cm_ph1 cm_ph2 cm_sense cm_gate
-* Devices only: the first integrator is drawn, so its wiring comes from extraction. The
-* second integrator carries estimates for the OTA's ports.
+.subckt ota_devices vdd vss inp inn outp outn vcm ib pd rst cm_ph1 cm_ph2 cm_sense cm_gate pd_b
++ vbn vbpc vbnc tail foldp foldn snkp snkn csp_top csp_bot csn_top csn_bot ph2_b
+* Every inner node is a port, so that a schematic copy can carry its wiring estimate.
 
 * power-down inverter
 xpdn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ long, drives gate loads only
@@ -77,4 +77,11 @@ xoffnb vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 xoffnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, holds an idle gate
 xoffcm cm_gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum, holds an idle gate
 
+.ends ota_devices
+
+.subckt ota vdd vss inp inn outp outn vcm ib pd rst cm_ph1 cm_ph2 cm_sense cm_gate
+* Devices only, because the layout comparison of the drawn first integrator accepts no ideal
+* element. Schematic copies use ota_wired, which adds the wiring estimate.
+xdevices vdd vss inp inn outp outn vcm ib pd rst cm_ph1 cm_ph2 cm_sense cm_gate pd_b vbn vbpc
++ vbnc tail foldp foldn snkp snkn csp_top csp_bot csn_top csn_bot ph2_b ota_devices
 .ends ota
