@@ -1,4 +1,4 @@
-* First integrator loop gain over its switch states (ideal ib sink and vdd/2 references)
+* First integrator kick response over its switch states (ideal ib sink and vdd/2 references)
 
 .include $ROOT/design/integrator1.spice
 
@@ -15,9 +15,11 @@ vin2 src2 0 {vdd/2}
 rin1 src1 in1 1k
 rin2 src2 in2 1k
 
+* reset, released at 20 ns
+vrst rst 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+
 * control levels, altered for each state
 vpd pd 0 0
-vrst rst 0 0
 vph1 cm_ph1 0 0
 vph2 cm_ph2 0 {vdd}
 vtt_pk1 tt_pk1 0 {vdd}
@@ -58,27 +60,18 @@ bchop_d_b chop_d_b 0 v={vdd}-v(chop_d)
 bchop_x_b chop_x_b 0 v={vdd}-v(chop_x)
 bload2_b load2_b 0 v={vdd}-v(load2)
 
-* OTA and its network, joined through the loop probe at the OTA outputs
-xota vdd 0 ota_inp ota_inn drive_p drive_n vcm_out ib pd rst cm_ph1 cm_ph2 cmfb cmfb ota_wired
-xnetwork vdd 0 in1 in2 vcm_in1 vcm_in2 y1p y1n sum_a sum_b ota_inp ota_inn load_p load_n tt_pk1
-+ tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b tt_pk2
-+ tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b chop_d
-+ chop_d_b chop_x chop_x_b rst rst_b int1_network
+xdut vdd 0 in1 in2 vcm_in1 vcm_in2 vcm_out ib pd y1p y1n tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1
++ tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b tt_pk2 tt_pk2_b tb_pk2 tb_pk2_b tt_tr2
++ tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b chop_d chop_d_b chop_x chop_x_b rst
++ rst_b cm_ph1 cm_ph2 integrator1
 
-* loop probe, one voltage and one current injection per side
-vprobe_p drive_p load_p dc 0 ac 0
-vprobe_n drive_n load_n dc 0 ac 0
-iprobe_p 0 load_p dc 0 ac 0
-iprobe_n 0 load_n dc 0 ac 0
-
-* DC paths
-* The summing nodes and the CMFB node hold only charge. Inductors of 1 TH give them the DC
-* level that the switched loops settle to, and are open from 10 Hz up. The CMFB servo stands
-* for the cm_ph1 refresh, which holds the output common mode at vcm_out.
-ldc_p y1p sum_a 1e12
-ldc_n y1n sum_b 1e12
-bservo servo 0 v = 0.3 + 0.6*(1 + tanh(100*((v(drive_p) + v(drive_n))/2 - v(vcm_out))))/2
-lservo servo cmfb 1e12
+* differential charge kick on y1, 10 fC a side at 60 ns
+* The 20 fF is under 2 % of the load on y1, so the kick leaves the loop as it is, and the 50 ps
+* edge is short against the loop's response of a few nanoseconds.
+vkick_p kick_p 0 pwl(0 0 60n 0 60.05n 0.5)
+vkick_n kick_n 0 pwl(0 0 60n 0 60.05n -0.5)
+ckick_p kick_p y1p 20f
+ckick_n kick_n y1n 20f
 
 * integrator2 sampling load
 xload2_bp y1p s2_bp load2 load2_b vdd 0 tgate_small
@@ -102,12 +95,11 @@ cbpq_n sq_n 0 8f
 
 .control
 set num_threads=1
-save drive_p drive_n load_p load_n vprobe_p#branch vprobe_n#branch
+set wr_singlescale
+set wr_vecnames
+save y1p y1n
 let high = @vdd[dc]
 set high = "$&high"
-set pm_worst = 1000
-set gain_worst = 0
-set ugb_worst = 0
 
 * states: 1 hold with integrator2 sampling, 2 and 3 hold without it (direct, crossed),
 * 4 and 5 channel 1 transfer with xfp, 6 and 7 channel 2 transfer with xfn
@@ -151,46 +143,12 @@ foreach state 1 2 3 4 5 6 7
     alter vxfn2 dc = $high
   end
 
-  * voltage injection
-  alter @iprobe_p[acmag] = 0
-  alter @iprobe_n[acmag] = 0
-  alter @vprobe_p[acmag] = 0.5
-  alter @vprobe_n[acmag] = 0.5
-  alter @vprobe_n[acphase] = 180
-  ac dec 20 10 2g
-  let tv = -(v(drive_p) - v(drive_n))/(v(load_p) - v(load_n))
-  set voltage_plot = $curplot
-
-  * current injection
-  alter @vprobe_p[acmag] = 0
-  alter @vprobe_n[acmag] = 0
-  alter @iprobe_p[acmag] = 1
-  alter @iprobe_n[acmag] = 1
-  alter @iprobe_n[acphase] = 180
-  ac dec 20 10 2g
-  let iy = i(vprobe_p) - i(vprobe_n)
-  let ti = -iy/(iy + 2)
-
-  * loop gain from both injections
-  let tv = {$voltage_plot}.tv
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_phase = 180/pi*cph(loop)
-  meas ac gain_state find loop_db at=10 > /dev/null
-  meas ac ugb_state when loop_db=0 > /dev/null
-  meas ac phase_state find loop_phase when loop_db=0 > /dev/null
-  let pm_state = 180 + phase_state
-  let ugb_mhz_state = ugb_state/1e6
-  echo "state $state: loop gain $&gain_state dB, crossover $&ugb_mhz_state MHz, margin $&pm_state deg"
-  if pm_state < $pm_worst
-    set pm_worst = "$&pm_state"
-    set gain_worst = "$&gain_state"
-    set ugb_worst = "$&ugb_mhz_state"
-  end
+  * record the kick response
+  * The fit reads 1 to 17 ns after the kick and the 2 ns before it.
+  tran 25p 78n 0 25p
+  let y1 = v(y1p) - v(y1n)
+  set name = kick_{$state}.txt
+  wrdata $name y1
 end
-
-echo "phase_margin_deg = $pm_worst"
-echo "gain_db = $gain_worst"
-echo "ugb_mhz = $ugb_worst"
 .endc
 .end

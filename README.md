@@ -38,7 +38,10 @@ conversion is 256 decisions counted from the release of the integrators' reset.
 The circuit is hand-written SPICE in `design/`, one block a file: `bias`, `peak_detector`,
 `phase_generator` (built from the cells of `gates.spice`), `tgate` (the sampling switch),
 `tgate_small` (every other switch), `ota`, `integrator1`, `integrator2`, `quantizer` and the
-top level `nenro_core`. It uses only the kit's nfet_01v8,
+top level `nenro_core`. `ota` holds only the OTA's devices (the cell `ota_devices`), because
+the layout comparison of the drawn integrator1 accepts no ideal element, and `ota_wired`
+adds the OTA's wire and MIM bottom-plate estimates for its schematic copies (integrator2 and
+the loop benches). It uses only the kit's nfet_01v8,
 nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas on every MOSFET
 and estimated wire and bottom-plate loads.
 
@@ -243,10 +246,9 @@ shields the extracted integrator stepped 2.6 to 3.4 % short (see the failures, L
 `signoff run signoff/integrator1.toml` judges the block alone: DRC in the kit's KLayout deck
 and Magic's full rules, LVS, extraction (capacitance only), one row and the planted layout
 fault. In `signoff/nenro.toml` the cell has its layout key, so every bench that instantiates
-integrator1 simulates the extraction. The benches `settle` and `stability` open the loop at
-the OTA and instantiate its parts, so they still simulate the schematic, which now carries no
-wire loads. The figures below are from runs on 2026-12-21 of the layout in commit 283e554
-(the failures, Layout, give the earlier drawings).
+integrator1 simulates the extraction, `settle` included (see Phase margin of the drawn
+integrator below). The figures below are from runs on 2026-12-21 of the layout in commit
+283e554 (the failures, Layout, give the earlier drawings).
 
 | Figure | Extracted | Schematic | Run |
 |---|---|---|---|
@@ -263,6 +265,52 @@ In int1_transfer on the extraction, channel 1's step at d = -1 in the third cycl
 against 0.5024 V, and channel 2's at d = +1 in the first cycle -0.13764 V against -0.1376 V.
 The extracted summing nodes carry about 0.56 pF of wiring each (0.41 pF of it to vss), and the
 OTA outputs 0.24 pF.
+
+### Phase margin of the drawn integrator
+
+The extraction is flat, so the loop cannot be opened at the OTA inside it. The settle bench
+therefore holds the switch lines of the extracted integrator1 at DC in one state, releases
+the reset, and kicks y1 differentially with 10 fC a side through 20 fF from a 50 ps edge. The
+20 fF is under 2 % of the load on y1. y1 then decays back to its level before the kick, and
+`nenro.settling` fits the free response of a second-order system to the record from 1 to
+17 ns after the kick. The fitted damping ratio gives the phase margin of the loop
+wn^2/(s(s + 2 zeta wn)), PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). The first
+nanosecond is left out because it holds the charge sharing between y1, the chopper switches
+and the loads, which is much faster than the loop. The fit reads poles, not overshoot, so it
+holds for the overdamped states too, and it fails when the second-order response misses the
+record by more than 5 % rms.
+
+The states are those of the schematic loop bench: hold with the second integrator sampling,
+hold without it in both chopper states, and a transfer of each channel in both chopper
+states, with the quantizer's summing load on y1 throughout. The figure is the lowest of the
+seven. The diagnostic bench `settle_schematic` (no row, so CI does not run it) still opens
+the schematic loop at the OTA outputs with `ota_wired`.
+
+| Corner | settle, extracted (lowest state) | Closed-loop fit on the schematic | Open schematic loop |
+|---|---|---|---|
+| typical | 79.1 deg (hold) | 61.8 deg (hold) | 62.2 deg (hold) |
+| slow | 74.6 deg (hold) | 59.7 deg (hold) | 59.5 deg (hold) |
+| fast | 81.1 deg (hold) | | 62.6 deg (hold) |
+
+The closed-loop fit agrees with the open loop on the schematic within 0.5 degrees, so the
+difference from the drawn integrator is in the circuit. The extracted summing nodes carry
+about 0.56 pF more than the schematic's, which lowers the feedback factor in hold, and the
+OTA outputs carry 0.24 pF more, so the hold loop crosses over at a lower frequency. Every
+state of the extraction is close to critical damping or beyond it (damping 0.94 to 1.7), and
+a fit window that starts 0.4 ns earlier or later moves the lowest figure by less than 1 degree.
+The schematic fit runs on `ota` without wire estimates, as `signoff sim --schematic` gives
+it, and the open loop on `ota_wired`. The figures are from `signoff sim` runs on 2026-12-22.
+The settle bench took 92 s at typical, 113 s at slow and 86 s at fast, two runs at a time.
+
+With the wiring estimate back in `ota_wired`, the stability bench reads the following
+(`signoff sim` on 2026-12-22). Without the estimates inside the OTA it read 0.1 degrees more
+for int2 and up to 0.4 degrees more for cm1.
+
+| Corner | stability_int2 (>= 55 deg) | stability_cm1 (>= 45 deg) | stability_cm2 (>= 45 deg) |
+|---|---|---|---|
+| typical | 66.3 deg | 95.6 deg | 90.6 deg |
+| slow | 66.7 deg | 100.2 deg | 91.3 deg |
+| fast | 65.1 deg | 93.5 deg | 90.4 deg |
 
 ## Corner crossings
 
