@@ -13,7 +13,7 @@ from nenro import figures
 # deviation is not read as a loop response.
 MISFIT_LIMIT = 0.05
 
-# The kick's record before the kick gives the level that the response settles back to.
+# The 2 ns before the kick give the level that the response settles back to.
 BASELINE = 2e-9
 
 

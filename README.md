@@ -261,6 +261,10 @@ integrator below). The figures below are from runs on 2026-12-21 of the layout i
 | int1_transfer summing_cm_offset_mv | -45.1 | -42.5 | same |
 | int1_transfer supply_ua | 131.2 | 129.3 | same |
 
+After `ota` was split into its devices (`ota_devices`) and `ota_wired`, `signoff run -j 2
+signoff/integrator1.toml` ended SIGNOFF PASS again on 2026-12-22, with the same drawn shapes,
+162 devices and 47 ports matching, and int1_step from 0.366 % to 0.668 % (slow).
+
 In int1_transfer on the extraction, channel 1's step at d = -1 in the third cycle is 0.4996 V
 against 0.5024 V, and channel 2's at d = +1 in the first cycle -0.13764 V against -0.1376 V.
 The extracted summing nodes carry about 0.56 pF of wiring each (0.41 pF of it to vss), and the
