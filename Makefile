@@ -12,8 +12,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := startup detector tgate settle stability int1_transfer sequencer
 
-.PHONY: test unit signoff layout picture convert sim pending clean time-ten crossings alpha-sweep cap-check \
-	convergence
+.PHONY: test unit signoff layout picture convert sim pending clean time-ten crossings alpha-sweep convergence
 
 # the test command: unit tests, every sign-off configuration, then what is still open
 test: unit signoff pending
@@ -70,7 +69,6 @@ time-ten:
 # 40-decision whole-circuit runs over the channel phase, outside CI
 ALPHAS_FINE := $(shell seq -s, 0 10 350)
 ALPHAS_COARSE := $(shell seq -s, 0 30 330)
-SHORT := build/cap_check/spec/convert_short
 
 alpha-sweep:
 	@mkdir -p build
@@ -92,14 +90,6 @@ convergence: layout
 	@$(PYTHON) -m nenro.convergence build/convergence $(addprefix --bench ,$(CONVERGENCE_BENCHES)) \
 		$(addprefix --corner ,$(CONVERGENCE_CORNERS)) > build/convergence.txt; \
 		status=$$?; cat build/convergence.txt; exit $$status
-
-# each larger step cap against half of it, on the 40-decision run at typical
-cap-check:
-	signoff sim $(CONFIG) convert_short -j $(JOBS) --out build/cap_check --corner typical --at tmax=2n,2.5n,4n,5n,8n
-	@for pair in 4n:2n 5n:2.5n 8n:4n; do \
-		echo "step cap $${pair%%:*} against $${pair##*:}"; \
-		$(PYTHON) -m nenro.capcheck $(SHORT)/typical_tmax_$${pair%%:*} $(SHORT)/typical_tmax_$${pair##*:} --vdd 1.8 || exit 1; \
-	done
 
 # run each block's shortest bench at the crossing corners, outside CI
 # The sequencer runs beside the other benches, so two simulations at most run at once and no

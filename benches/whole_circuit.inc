@@ -7,7 +7,7 @@
 .include $ROOT/design/nenro_core.spice
 
 * Cap the step at 2 ns, because the solver's own error control lets a fast logic sequence
-* pass inside one step; make cap-check tests a larger cap against half of it.
+* pass inside one step; make convergence judges these settings against a fine reference.
 .param tmax_production=2n
 .param tmax={tmax_production}
 .options klu bypass=1
