@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan, and a second reading of the plan added two cases. A second
-round read the first circuit and short runs of it, and added findings 15 to 23. This table
+round read the first circuit and short runs of it, and added findings 15 to 23. A third
+round repeated a 16 us whole-circuit run at several solver settings and read the landed
+circuit with its extracted first integrator, and added findings 24 to 36. This table
 keeps each finding with its failing case, its severity, the fix taken, and the test or run
 that covers it in this project. A run named here is a bench in ``benches/`` run through
 ``signoff``; its figures are from the schematic unless the entry says otherwise.
@@ -214,5 +216,99 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
        latch is now set behind a lag cell and the mutex breaks a tie toward the first channel;
        latches with weak keepers (branch ``latch``) removed the rest in ``convert_short`` at
        typical, slow and fast, but are not merged because they make the runs 1.25 times
-       longer. In the CI run of commit 998949f convert_neg at fast still held one such decision. ``make cap-check`` was not rerun; with the weak-keeper latches a 4 ns
-       cap saved only 4 to 6 % of the run time.
+       longer. In the CI run of commit 998949f convert_neg at fast still held one such
+       decision. With the weak-keeper latches a 4 ns cap saved only 4 to 6 % of the run
+       time. ``make cap-check`` has given way to ``make convergence`` (finding 24).
+   * - 24
+     - No whole-circuit figure had been checked for convergence in the step, and device bypass
+       spoils finer steps: with it on, gear runs down to a 0.0625 ns cap disagree by up to
+       5.7 ns.
+     - serious
+     - The production settings are judged against a gear reference with bypass off whose own
+       halving changes nothing, and against themselves at half their cap.
+     - ``make convergence`` (``nenro/convergence.py``, tested in
+       ``tests/test_convergence.py``); its table is in the README. @@24@@
+   * - 25
+     - Decisions after a latch swap, 1 to 9 in 256 at slow and fast.
+     - serious
+     - Bypass off tried first; latches whose keeper a step cannot overdrive where it does
+       not cure.
+     - @@25@@
+   * - 26
+     - Four of six Convert runs were stopped at 110 minutes in CI, and follow has never run
+       whole there.
+     - serious
+     - Follow's budget sets CI's time; every main row to gate again.
+     - Open. The Convert runs are now stopped at 88 minutes so that CI ends within 100, and
+       the rows they carry stand in ``signoff/pending`` as not measured. The README's timing
+       table keeps points, iterations and wall time of each whole-circuit run. @@26@@
+   * - 27
+     - ``settle`` judged the schematic OTA, which since the layout had no wire loads.
+     - serious
+     - The phase margin is inferred from the extracted integrator's closed-loop response.
+     - ``settle`` now kicks y1 of the extracted first integrator in each of seven switch states
+       and fits a second-order free response (``nenro/settling.py``, tested in
+       ``tests/test_settling.py``): 79.1, 74.6 and 81.1 degrees at typical, slow and fast.
+       The same fit on the schematic agrees with its open loop within 0.5 degrees
+       (``settle_schematic``). The schematic OTA copies carry their wiring again
+       (``ota_wired``).
+   * - 28
+     - A detector offset costs 1 - cos(asin(Vos/A)), with A only 38 mV (1 MHz) and 21 mV
+       (500 kHz) on the small channel.
+     - serious
+     - Offset budget 3 sigma 1.2 mV; the model's mismatch run takes each detector's offset.
+     - Open: ``mismatch_detector1_offset`` and ``mismatch_detector2_offset`` (3 sigma 7.95 and
+       10.07 mV at typical) stay in ``signoff/pending``; the model's mismatch run is not
+       built yet.
+   * - 29
+     - Every kick residue put inside the 0.3 mV threshold, which no detector could meet at
+       slow.
+     - serious
+     - Residue over slope matched between channels within 0.2 ns; only the part that does
+       not scale with amplitude inside the threshold.
+     - Open: the two-detector bench with the sampling network is to measure it when the
+       detector is next changed.
+   * - 30
+     - The charge tolerance of the step control was taken as trtol times chgtol.
+     - serious
+     - Sizing rule dropped; the convergence check decides.
+     - ``make convergence``. The candidate settings tried on its convert_pos point are listed
+       in ``doc/failures.rst`` (Production settings not converged).
+   * - 31
+     - The 20-minute run and 100-minute CI did not follow from the data; the slow follow run
+       sets CI's floor.
+     - serious
+     - Budget stated by the follow chain; ``make convergence`` prints points and wall time.
+     - ``make convergence`` prints both for every run; CI wall time in the README. Open:
+       follow is still stopped after 20 minutes in CI.
+   * - 32
+     - An agree bench over 128 decisions fails with a perfect model.
+     - serious
+     - Agree over 256 decisions, with the difference of the two replays beside it.
+     - Open: the agree bench belongs to the model, which is not built yet.
+   * - 33
+     - Detector costs worked only at typical passives and a 34 degree lag.
+     - moderate
+     - Offset 3 sigma 1.2 mV; the sampled_tm_error split written at the slow lag.
+     - Open: ``mismatch_detector`` rows, at typical in the sign-off and run once at slow and
+       fast with ``signoff sim``; all miss.
+   * - 34
+     - A check at convert_pos, typical and slow alone would pass settings anywhere in a swing
+       of the sampled TM error from -0.0019 to +0.0123.
+     - serious
+     - The check runs convert_pos, convert_neg and follow at three corners, against the
+       reference and against the production settings' own halving.
+     - ``make convergence`` builds all nine points. @@34@@
+   * - 35
+     - The check read instants and sampled values only, so the transfer could move
+       unseen.
+     - serious
+     - Mean y1 step residual per cycle within 0.16 mV; the reference within 0.03 mV and
+       0.05 ns of skew against its own halving.
+     - ``make convergence`` prints the residual and judges it (known-answer test in
+       ``tests/test_convergence.py``).
+   * - 36
+     - The mechanism of bypass was misstated, and so was the channel that moved 5.7 ns.
+     - moderate
+     - Mechanism and channel corrected; bypass off is the first candidate.
+     - Bypass off at the 2 ns cap on the convert_pos point: @@36@@

@@ -229,6 +229,32 @@ Done and pair-used latches cleared as the transfer ended
    cap saved only 4 to 6 % with it (1,117 and 1,148 s at fast and slow), because switching
    events, not the cap, set most steps.
 
+Production settings not converged
+   ``make convergence`` first ran at the convert_pos operating point at typical (commit
+   3f6c0a5, the first 16 us, openings after 4 us). The gear reference with no device bypass
+   at 0.125 ns and at 0.25 ns agreed within 0.03 ns, 1e-5 of sampled TM and 0.005 mV of y1
+   residual, so it serves. The production settings (trapezoidal, xmu = 0.4, bypass on, 2 ns
+   cap) opened both channels 1.1 and 1.0 ns early and read the sampled TM within 0.00026
+   and the residual within 0.12 mV of it, but at half their cap they moved the sampled TM by
+   0.0019 and the residual by 0.34 mV, so their closeness to the reference is one point of
+   an error that does not converge. Attempts, each a 16 us run at the same point against
+   the same reference: bypass off at 2 ns read 0.00053 and 0.27 mV away, and 0.0019 and
+   0.17 mV away from itself at 1 ns; the plain trapezoidal rule (xmu = 0.5) with bypass off
+   read 0.0018 away; gear with bypass off at a 4 ns cap opened three pairs more than 100 ns
+   apart from the reference. @@GEAR@@ Not fixed: no setting that the CI time allows passes,
+   and the plan's means (fewer devices and events) are the way on. The check's table is in
+   the README.
+
+Error-controlled steps lost the sequence
+   With the cap raised to 20 ns, so that the error control sets most steps, the convert_pos
+   point at typical took 2,961 points with the damped trapezoidal rule and bypass off, but
+   37,500 Newton iterations (255 s against 212 s for the production settings), and no cycle
+   after 4 us held one transfer of each channel. Gear (maxord 2, bypass off) took 7,133
+   points and 67,046 iterations (486 s) and read a sampled TM of 0.649 for 0.577. At a 4 ns
+   cap the damped rule with bypass off took 5,694 points (279 s) and read 0.0085 of sampled
+   TM away from the reference. Without a cap the iterations per point, not the points, set
+   the time, and the logic edges that a large step crosses are not resolved. Not fixed.
+
 Detector with a large input pair, not taken
    A detector with a 14/14 um first pair, its reference gate on a twin of the
    differentiator network, a 20 kOhm differentiator resistor and long bias mirrors met the
@@ -394,6 +420,17 @@ pos_sampled_tm_error and neg_sampled_tm_error
    sampled late, moved by the large channel"), the sampling switch widened to meet
    tgate_ron ("Sampling switch 14.3 kOhm at the slow corner"), and a detector with a large
    input pair ("Detector with a large input pair, not taken"), which read 0.030.
+
+follow, the Convert rows in CI, and the Convert run time
+   A 278 us Convert run at the production settings takes about an hour on one core and more
+   than 88 minutes with eight runs at once, and follow twice that, so CI measures none of
+   them. Attempts to make the runs cheaper at settings that pass ``make convergence``: device
+   bypass off (1.5 % more points at the 2 ns cap, but each iteration costs more), steps set
+   by the error control with the cap raised to 20 ns, and a 4 ns cap with bypass off
+   ("Error-controlled steps lost the sequence"). None passed the check, and none cut the
+   Newton iterations of the 16 us run by more than a quarter (45,039 at the production
+   settings). The plan's remaining means are in the circuit: fewer devices (the sequencer
+   holds 648 of the 1,374 MOSFETs) and fewer separate events.
 
 detector_skew
    Attempts: a smaller decision stage with a third preamplifier ("Detector decision stage
