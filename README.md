@@ -45,6 +45,122 @@ the loop benches). It uses only the kit's nfet_01v8,
 nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas on every MOSFET
 and estimated wire and bottom-plate loads.
 
+
+## Results
+
+The figures below are from the CI run of @@CIRUN@@ on a clean clone, unless a row names
+another run. Whole-circuit rows simulate the first integrator from its extracted layout and
+every other block from its schematic. Convergence says whether `make convergence` passed for
+the settings that made the figure; it applies to whole-circuit figures only (see
+Convergence).
+
+@@RESULTS@@
+
+The model, resolve, decimator and flow rows have no bench yet. A Convert run with the present
+circuit needs longer than CI gives it (see Simulation time), so its rows are listed in
+`signoff/pending` as not measured, with their last figures. The plot shows a typical Convert
+run: y1 and y2 above, and the running mean of the decisions from the release of the
+integrators' reset below (schematic first integrator, the typical convert_pos run of the CI
+run of 2026-12-21 at commit 1cd7016, plotted by `doc/plot_convert.py`).
+
+![Typical Convert run](doc/convert_typical.png)
+
+The short mismatch benches run 20 fixed-seed samples (`signoff sim ... --samples 20`,
+2026-12-21, schematic); the sign-off runs their samples at typical only. The typical column
+of the chopped-offset row is from the extracted first integrator in the CI run of commit
+998949f; its slow and fast columns and those of the StrongARM row are from the first circuit
+and were not run again.
+
+| Row | Limit (3 sigma) | Typical | Slow | Fast |
+|---|---|---|---|---|
+| mismatch_detector1_offset | 1.5 mV | 7.95 mV, missed | 7.85 mV, missed | 8.14 mV, missed |
+| mismatch_detector2_offset | 1.5 mV | 10.07 mV, missed | 9.73 mV, missed | 10.52 mV, missed |
+| mismatch_detector_skew_1mhz | 1 ns | 3.69 ns, missed | 4.59 ns, missed | 3.05 ns, missed |
+| mismatch_detector_skew_500khz | 1 ns | 4.05 ns, missed | 4.83 ns, missed | 3.66 ns, missed |
+| mismatch_int1_chopped_offset | 0.001 | 0.00116, missed | 0.00021 | 0.00134, missed |
+| mismatch_caps_pos, capacitor ratios at +0.6 | 0.002 | 0.00045 | 0.00045 | 0.00046 |
+| mismatch_caps_neg, capacitor ratios at -0.6 | 0.002 | 0.00050 | 0.00050 | 0.00050 |
+| mismatch_strongarm_offset | 20 mV | 15.83 mV | 19.08 mV | 20.06 mV, missed |
+
+## Convergence
+
+A whole-circuit figure counts only if the solver's settings give the same sample instants,
+sampled values and transfers as a run with much finer steps, and that reference counts only
+once halving its own step changes nothing. `make convergence` runs the first 16 us of the
+convert_pos and convert_neg operating points and the first 28 us of follow's
+(`convergence_pos`, `convergence_neg` and `convergence_follow` in `benches/convergence.toml`)
+at typical, slow and fast, each at four settings chosen by the parameter `setting` in
+`benches/solver_setting.inc`:
+
+| Setting | Method | Device bypass | chgtol | Step cap |
+|---|---|---|---|---|
+| production | trapezoidal, xmu = 0.4 | on | 1e-14 | 2 ns |
+| production_half | trapezoidal, xmu = 0.4 | on | 1e-14 | 1 ns |
+| reference | gear, maxord 2 | off | 1e-16 | 0.125 ns |
+| reference_double | gear, maxord 2 | off | 1e-16 | 0.25 ns |
+
+`python3 -m nenro.convergence` then reads every run's top-plate openings after 4 us, its
+sampled TM (from the voltage across each sampling capacitor at its opening) and its mean y1
+step residual per cycle. The residual is y1's differential step from one strobe to the next,
+less 0.4((s_in1 - s_in2) - d(s_fb1 + s_fb2)) from the run's own sampled values and the
+decision d that the cycle transferred with. Each opening is matched to the nearest one of the
+other run; an opening further than 100 ns from every other, or a cycle without one transfer
+of each channel, fails the comparison. The limits:
+
+| Comparison | Skew of the two channels' mean shifts | Each channel's mean shift | Sampled TM | Residual |
+|---|---|---|---|---|
+| production against reference, and against production_half | 0.25 ns | 2 ns | 0.0005 | 0.16 mV |
+| reference_double against reference | 0.05 ns | 0.1 ns | 0.0001 | 0.03 mV |
+
+@@CONVTABLE@@
+
+## Simulation time
+
+The production settings (`benches/whole_circuit.inc`) cap the time step at 2 ns, damp the
+trapezoidal rule (xmu = 0.4) and keep ngspice's device bypass on. With the extracted first
+integrator the whole circuit holds 1,374 MOSFETs (counting multipliers): 648 in the sequencer
+(171 of them in its 24 line drivers), 354 in the first integrator, 125 in the quantizer, 79
+in the bias, 58 in the second integrator and 55 in each detector. Every Newton iteration
+loads every device, at about 4 us each here, so most of a run's time is spent in device
+loads, and a 2 ns point takes about four and a half iterations.
+
+| Run | Simulated time | Time points | Newton iterations | Wall time | Conditions |
+|---|---|---|---|---|---|
+@@SIMTABLE@@
+
+A 278 us Convert run at the production settings therefore takes about an hour on one core,
+and follow about two. The plan allows 20 minutes for the slow Convert run on one core (10 as
+a goal), and CI would need follow to end within 90 minutes with eight runs at once, so CI
+stops the Convert runs at 88 minutes and follow at 20, and their rows stand in
+`signoff/pending` as not measured. CI misses the specification's aim of 30 minutes. @@CITIME@@
+The settings that `make convergence` tried on the way to a cheaper run are recorded in
+`doc/failures.rst` (Production settings not converged, Error-controlled steps lost the
+sequence); none was both converged and cheaper.
+
+## Use
+
+You need ngspice 45, the SKY130 kit in `$PDK_ROOT`, Python 3 with numpy, scipy and pytest,
+make, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make convert` | runs the typical Convert bench and prints its figures and rows (about an hour on one core) |
+| `make test` | unit tests, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make sim BENCH=follow CORNER=slow` | any bench at one corner, with its figures and rows |
+| `make convergence` | the solver-settings check of the whole-circuit figures, outside CI (see Convergence) |
+| `make crossings` | each block's shortest bench at the four corner crossings, outside CI |
+| `make alpha-sweep` | 40-decision whole-circuit runs over the phase between the channels, outside CI |
+| `make layout` | draws the first integrator into `build/gds/integrator1.gds`; `make test` runs it first |
+| `make picture` | redraws `doc/integrator1_layout.png` from that layout |
+
+`make convert` and `make sim` end without an error once the bench has printed its figures,
+and a missed row is printed with them; they fail only when the bench printed none. The layout
+script needs KLayout's Python module, which `make` takes from the interpreter in `$PYTHON_EXE`
+when it is set. `.ci/run` installs what the checks use and calls `make test`. The Convert plot
+is made by `doc/plot_convert.py` from a Convert run's `whole.txt` (it needs matplotlib).
+
 ## Sequencer
 
 The sequencer (`phase_generator`) turns the two comparator outputs into the switch lines, and
@@ -115,107 +231,6 @@ The sampling capacitors pull each vcm_in by a ripple in proportion to their own 
 amplitude (115 and 31 mV peak to peak in the startup bench at TM = 0.57), so the ripple scales
 both samples of a channel alike and cancels in the ratio. Each detector's own differentiator
 current moves its vref in the same way.
-
-## Results
-
-The last CI run (2026-12-21, commit 998949f, clean clone, about 112 minutes) simulated the first
-integrator from its extraction in every bench that uses it. Four of its six Convert runs
-(convert_pos at every corner and convert_neg at slow) had not finished after the bench's 110
-minutes, so function_typical, convert_pos, wake and budget were not measured in it and stand
-in `signoff/pending`. What it measured:
-
-| Row | Limit | Typical | Slow | Fast | Netlist |
-|---|---|---|---|---|---|
-| convert_neg, tm_error (mean) | <= 0.02 | 0.0081 (-0.5781) | not finished | 0.0081 (-0.5781) | extracted first integrator |
-| sleep | <= 1 uA | | | 0.103 uA | schematic |
-| settle, lowest phase margin | >= 55 deg | | 59.6 deg (lowest of three) | | schematic, no wire loads in the drawn cells |
-| int1_transfer | <= 1 % | 0.67 % | 1.18 %, missed | 0.42 % | extracted |
-| tgate_ron | <= 2 kOhm | 0.14 kOhm | 1.71 kOhm | 0.07 kOhm | schematic |
-| detector_ratio | <= 0.004 | | 0.0025 (largest of three) | | schematic |
-| detector_skew | <= 1 ns | | | 2.57 ns (largest), missed | schematic |
-| mismatch_int1_chopped_offset | 0.001 | 0.00116, missed | | | extracted |
-| convert_neg bit to strobe | >= 2 ns | 3.74 ns | | 2.94 ns | extracted |
-
-Stability, startup, power_on_strobes, sequencer_faults, the capacitor and StrongARM mismatch
-rows gave the same figures as in the CI run of commit 1cd7016 below. convert_neg at typical
-read sampled_tm_error 0.0046, transfer_tm_error 0.0078 and no decision after a missed request;
-at fast 0.0034, 0.0078 and one. The integrator's own configuration, `signoff run
-signoff/integrator1.toml`, ended SIGNOFF PASS in the same run (DRC, LVS, its row and its
-planted fault).
-
-The tables below are from the CI run of commit 1cd7016, before the first integrator was drawn,
-the strobe got its second lag cell and the mutex its tie-break.
-
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| function_typical, Convert TM = +0.57 | <= 0.02 | 0.0159 | | |
-| convert_pos, tm_error (mean) | <= 0.02 | 0.0159 (0.5859) | 0.0153 (0.5547) | 0.0159 (0.5859) |
-| convert_neg, tm_error (mean) | <= 0.02 | 0.0081 (-0.5781) | 0.0081 (-0.5781) | 0.0081 (-0.5781) |
-| follow, tm_error, not measured in CI | <= 0.02 | | | |
-| wake, first passing window after enable | <= 15 us | | 4.86 us | |
-| sleep, power-down supply current | <= 1 uA | | | 0.102 uA |
-| budget, active supply current at 1 MHz | <= 400 uA | 276.7 uA | | |
-| settle, first integrator phase margin | >= 55 deg | 65.1 deg | 62.4 deg | 65.6 deg |
-| stability_int2 | >= 55 deg | 66.4 deg | 66.7 deg | 65.2 deg |
-| stability_cm1 | >= 45 deg | 95.2 deg | 99.4 deg | 93.2 deg |
-| stability_cm2 | >= 45 deg | 90.6 deg | 91.3 deg | 90.4 deg |
-| startup, bias settling | <= 5 us | 1.27 us | 1.90 us | 1.21 us |
-| power_on_strobes, strobes after a supply ramp with pd low | >= 6 | 8 | 8 | 8 |
-| int1_transfer, step error per channel and decision | <= 1 % | 0.14 % | 0.52 % | 0.11 % |
-| tgate_ron, sampling switch 0.47 to 1.33 V | <= 2 kOhm | 0.15 kOhm | 1.63 kOhm | 0.07 kOhm |
-| detector_ratio, sampled-ratio error at 1 MHz | <= 0.004 | 0.0023 | 0.0025 | 0.0021 |
-| detector_skew, at 500 kHz | <= 1 ns | 2.41 ns, missed | 2.06 ns, missed | 2.57 ns, missed |
-| sequencer_faults, edges deleted and added | 0 | 0 | | |
-
-The Convert runs split their error at its source. sampled_tm is the TM of the voltages across
-the sampling capacitors at each top-plate opening, and the replayed mean is that of the ideal
-loop fed those sampled values from the same reset. The lags run from each source's extreme to
-the top-plate opening, and the skew is the largest difference of the two channels' lags in
-one decision. Bit to strobe is the shortest time from a change of bit to the next rising
-strobe.
-
-| Run | Sampled TM (error) | Replayed mean (transfer error) | Transfers per decision | Lags ch1, ch2 | Skew | Peak y1, y2 | Bit to strobe |
-|---|---|---|---|---|---|---|---|
-| convert_pos, typical | 0.5774 (0.0074, missed) | 0.5859 (0) | 1, missed | 94.5, 95.6 ns | 2.2 ns | 0.48, 0.46 V | 1.19 ns |
-| convert_pos, slow | 0.5575 (0.0125, missed) | 0.5547 (0) | 9, missed | 110.2, 111.0 ns | 2.5 ns | 0.53, 0.45 V | 1.99 ns |
-| convert_pos, fast | 0.5755 (0.0055, missed) | 0.5781 (0.0078, missed) | 1, missed | 80.2, 81.6 ns | 2.7 ns | 0.56, 0.51 V | 0.06 ns |
-| convert_neg, typical | -0.5756 (0.0056, missed) | -0.5781 (0) | 0 | 95.7, 94.5 ns | 2.4 ns | 0.50, 0.47 V | 1.19 ns |
-| convert_neg, slow | -0.5785 (0.0085, missed) | -0.5859 (0.0078, missed) | 8, missed | 111.5, 110.2 ns | 3.1 ns | 0.48, 0.42 V | 2.13 ns |
-| convert_neg, fast | -0.5765 (0.0065, missed) | -0.5703 (0.0078, missed) | 1, missed | 81.5, 80.4 ns | 596 ns | 0.47, 0.38 V | 0.06 ns |
-
-Every Convert row meets its limit, and the skew now stays within 3.1 ns in every run but one.
-The redesigned sequencer still misses a channel's request now and then: the decision then
-comes between the two channels' transfers and the waiting pair goes to the next cycle, nine
-and eight times in 256 decisions at the slow corner. The sampled values read 0.0056 to 0.0125
-away from the true TM, more than the 0.004 budget, and the cause is not traced yet. In that run
-the strobe rose only 0.06 ns after bit changes at the fast corner, against the 2 ns of the
-interface; a second lag cell has since fixed it (3.74 and 2.94 ns in the later CI run).
-
-The short mismatch benches run 20 fixed-seed samples at each corner (`signoff sim ... --samples
-20`, 2026-12-21); the sign-off runs their samples at typical only. Their figures are the
-ones the loop model will read.
-
-| Row | Limit (3 sigma) | Typical | Slow | Fast |
-|---|---|---|---|---|
-| mismatch_detector1_offset | 1.5 mV | 7.95 mV, missed | 7.85 mV, missed | 8.14 mV, missed |
-| mismatch_detector2_offset | 1.5 mV | 10.07 mV, missed | 9.73 mV, missed | 10.52 mV, missed |
-| mismatch_detector_skew_1mhz | 1 ns | 3.69 ns, missed | 4.59 ns, missed | 3.05 ns, missed |
-| mismatch_detector_skew_500khz | 1 ns | 4.05 ns, missed | 4.83 ns, missed | 3.66 ns, missed |
-| mismatch_int1_chopped_offset | 0.001 | 0.00057 | 0.00021 | 0.00134, missed |
-| mismatch_caps_pos, capacitor ratios at +0.6 | 0.002 | 0.00045 | 0.00045 | 0.00046 |
-| mismatch_caps_neg, capacitor ratios at -0.6 | 0.002 | 0.00050 | 0.00050 | 0.00050 |
-| mismatch_strongarm_offset | 20 mV | 15.83 mV | 19.08 mV | 20.06 mV, missed |
-
-The typical column of the chopped-offset and StrongARM rows is from the CI run above, after
-the sampling switches were widened and the StrongARM's input pair went from 4 to 8 um. Their
-slow and fast columns are from the first circuit and were not run again.
-
-The model, resolve, decimator and flow rows have no bench yet. The plot shows the typical
-Convert run: y1 and y2 above, and the running mean of the decisions from the release of the
-integrators' reset below (schematic, the typical convert_pos run of the CI run of 2026-12-21,
-plotted by `doc/plot_convert.py`).
-
-![Typical Convert run](doc/convert_typical.png)
 
 ## First integrator layout
 
@@ -358,6 +373,9 @@ crossings, and `sequencer` at fast_hot_low, the crossing where the first sequenc
 the other rows are from the `make crossings` run above, with the first circuit's switches and
 sequencer, and were not run again. The sequencer row was not run at the other crossings.
 
+The settle row of this table is from the schematic loop bench of that time; the settle bench
+now judges the extracted first integrator and was not run at the crossings.
+
 One row is missed at the crossings: detector_skew, 2.34 to 2.60 ns at 500 kHz, close to the
 2.06 to 2.57 ns of the sign-off corners and for the same reason, listed in `signoff/pending`.
 
@@ -368,97 +386,22 @@ threshold is also the highest (0.66 mV). Its cause is not analysed yet. One cand
 preamplifiers' poly load resistors, whose high corner slows each stage, so more of the
 comparator delay follows the input slope.
 
-## Use
-
-You need ngspice 45, the SKY130 kit in `$PDK_ROOT`, Python 3 with numpy, scipy and pytest,
-make, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
-
-| Command | What it does |
-|---|---|
-| `make convert` | runs the typical Convert bench and prints its figures |
-| `make test` | unit tests, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
-| `make sim BENCH=follow CORNER=slow` | any bench at one corner |
-| `make crossings` | each block's shortest bench at the four corner crossings, outside CI |
-| `make alpha-sweep` | 40-decision whole-circuit runs over the phase between the channels, outside CI |
-| `make cap-check` | the 40-decision run at step caps of 4, 5 and 8 ns against half of each, outside CI |
-| `make layout` | draws the first integrator into `build/gds/integrator1.gds`; `make test` runs it first |
-| `make picture` | redraws `doc/integrator1_layout.png` from that layout |
-
-The layout script needs KLayout's Python module, which `make` takes from the interpreter in
-`$PYTHON_EXE` when it is set. `.ci/run` installs what the checks use and calls `make test`. The plot above is made by
-`doc/plot_convert.py` from a Convert run's `whole.txt` (it needs matplotlib).
-
-## Simulation time
-
-Every whole-circuit deck caps the time step at 2 ns (`tmax` in `benches/whole_circuit.inc`)
-and damps the trapezoidal rule (xmu = 0.4). The whole circuit has 1,146 MOSFETs (counting
-multipliers), 648 of them in the sequencer (171 of those in its line drivers), each with the
-kit's body-resistance network.
-
-| Run | Simulated time | Time points | Newton iterations | Analysis time | Conditions |
-|---|---|---|---|---|---|
-| convert_pos, typical | 278 us | 224,646 | 989,930 | 4,034 s | the CI run of 2026-12-21, eight runs at once on 8 cores |
-| convert_pos, slow | 278 us | 230,287 | 1,112,605 | 4,136 s | as above |
-| convert_pos, fast | 278 us | 207,262 | 964,746 | 3,611 s | as above |
-| convert_neg, typical | 278 us | 207,148 | 896,194 | 3,554 s | as above |
-| convert_neg, slow | 278 us | 230,137 | 1,077,140 | 4,143 s | as above |
-| convert_neg, fast | 278 us | 199,499 | 909,241 | 3,521 s | as above |
-| convert_short, typical | 47 us | 36,570 | 157,583 | 261 s | `signoff sim` of 2026-12-21, the three corners at once beside three other runs on 8 cores |
-| convert_short, slow | 47 us | 37,511 | 176,883 | 273 s | as above |
-| convert_short, fast | 47 us | 34,112 | 155,115 | 239 s | as above |
-| convert_short, typical, first circuit | 47 us | 34,095 | 156,981 | 981 s | `make cap-check` of 2026-12-21, five runs at once |
-
-The redesigned sequencer and the two-device switches cut the time per point about four times,
-at about the same number of points. The plan allows 20 minutes for a 278 us run at the slow
-corner on one core (10 minutes as a goal). Scaled from the 47 us run above, the slow Convert
-run needs about 27 minutes with six runs on the machine, but in CI, with eight runs at once,
-the Convert runs took 59 to 69 minutes (the first circuit's took 91 to 100), so the budget is
-missed. Per point they cost 16 to 18 ms there against 7 ms in the 47 us runs.
-
-The step cap is still 2 ns. On a 22 us run at typical (alpha = 30 degrees), 2 ns gave 15,852
-points in 217 s with one transfer of each channel per decision. At 4 ns (9,377 points, 96 s) a
-done latch set itself in every cycle, so each decision came before the second channel's
-transfer, and at 8 ns (7,475 points, 96 s) strobes were missed. chgtol = 1e-15 with the same
-caps took 282 and 261 s and failed in the same way. `make cap-check` was not rerun.
-
-The first integrator is simulated from its extraction, 354 MOSFETs and 1,619 capacitors
-where the schematic has 132 MOSFETs. On 12 us runs at typical (three at once beside five
-other runs, 2026-12-21) the extraction took 214 s, the same extraction without its
-capacitors 192 s and the schematic 166 s, at 8,204 to 8,280 points each, so it costs about
-1.3 times the run time. Latches with weak keepers, which remove the solver's latch swaps
-(`doc/failures.rst`), cost about 1.25 times more again and are not merged, because the slow
-Convert run would then need about two hours.
-
-ngspice's device bypass (`bypass=1`) stays on. In one 26 us run at alpha = 0 both transfer
-latches set together with no grant, and the same run with bypass off was clean, but bypass
-off did not remove the missed requests at the slow corner (below) and made the 47 us runs 1.4
-times slower (354, 383 and 359 s).
-
-CI runs on 8 cores and gives each Convert run 110 minutes. With the extracted first
-integrator, convert_neg took 6,161 s at typical and 6,521 s at fast in the CI run of commit
-998949f, and the other four Convert runs did not finish in 110 minutes; that run took about
-112 minutes in all. The Follow bench (540 us) would need about twice a Convert run, so CI still stops it after 20
-minutes and its row stays pending. The CI run of 2026-12-21 took 69 minutes in all, inside
-the plan's 75 minutes on 8 cores and outside the specification's aim of 30 minutes.
-
 ## Pending
 
 `signoff/pending` lists every row that is not met and every part of the specification that
 is not built yet, with its measured value or its reason; `make test` prints it. In short:
 
-- function_typical, convert_pos, wake, budget and the pos split rows: not measured in the last
-  CI run, whose Convert runs with the extracted first integrator did not finish in 110
-  minutes (all met on the schematic in the CI run of commit 1cd7016);
+- function_typical, convert_pos, convert_neg, wake, budget and the six rows that split the
+  Convert error: not measured in CI, which stops the Convert runs at 88 minutes; their last
+  figures are unconfirmed, because the production settings fail `make convergence`;
+- follow: not measured in CI, because the run takes about twice a Convert run;
+- make convergence: the production settings fail against their own halving at typical, and
+  the check has not been run at slow and fast;
+- decisions after a missed request, from solver steps that swap a sequencer latch; @@LATCH@@
 - int1_transfer at slow (1.18 %) and the chopped offset (0.00116) on the extracted first
   integrator, whose summing nodes carry about 0.56 pF of wiring;
 - the sampled TM (0.0034 to 0.0125 against 0.004), which the detector's threshold and skew
   account for by estimate;
-- decisions after a missed request, from solver steps that swap a sequencer latch; latches
-  with weak keepers remove them but are not merged, because they make the runs 1.25 times
-  longer;
-- follow: not measured in CI, because the run takes longer than CI gives it;
 - detector_skew (2.1 to 2.6 ns), and the detector offset and skew under mismatch;
 - the sequencer's size (477 MOSFETs of logic against 300) and the Convert run time;
 - the alpha sweep, run in part at typical (clean at 0 to 120 degrees);
