@@ -241,7 +241,11 @@ Production settings not converged
    the same reference: bypass off at 2 ns read 0.00053 and 0.27 mV away, and 0.0019 and
    0.17 mV away from itself at 1 ns; the plain trapezoidal rule (xmu = 0.5) with bypass off
    read 0.0018 away; gear with bypass off at a 4 ns cap opened three pairs more than 100 ns
-   apart from the reference. @@GEAR@@ Not fixed: no setting that the CI time allows passes,
+   apart from the reference. Gear with bypass off and the default chgtol (1e-14) at a 1 ns
+   cap opened both channels within 0.13 ns of the reference and read the residual within
+   0.08 mV, but the sampled TM 0.00055 away, and 0.0006 at 0.5 ns, although the 1 ns and
+   0.5 ns runs agreed with each other within 0.00005; they took 107,911 and 131,920 Newton
+   iterations against the production settings' 45,039. @@GEAR16@@ Not fixed: no setting that the CI time allows passes,
    and the plan's means (fewer devices and events) are the way on. The check's table is in
    the README.
 
