@@ -227,13 +227,23 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - The production settings are judged against a gear reference with bypass off whose own
        halving changes nothing, and against themselves at half their cap.
      - ``make convergence`` (``nenro/convergence.py``, tested in
-       ``tests/test_convergence.py``); its table is in the README. @@24@@
+       ``tests/test_convergence.py``); its table is in the README. Run on 2026-12-22 at
+       convert_pos (typical and slow), convert_neg and follow (typical): the reference
+       passes its own halving at each, and the production settings fail, so the
+       whole-circuit figures stay unconfirmed. Gear with bypass off and chgtol 1e-16 at a
+       1 ns cap passed at convert_pos, typical, at 4.5 times the Newton iterations.
    * - 25
      - Decisions after a latch swap, 1 to 9 in 256 at slow and fast.
      - serious
      - Bypass off tried first; latches whose keeper a step cannot overdrive where it does
        not cure.
-     - @@25@@
+     - Open. Bypass off was tried first: ``convert_short`` (40 decisions, extracted first
+       integrator) with bypass off still made one decision after a missed request at slow
+       (transfers_per_decision 1) and none at fast, as an earlier 47 us run had found, and the
+       278 us runs with bypass off did not finish in 110 minutes beside seven other runs. The
+       latches with weak keepers that removed every such decision on the branch ``latch``
+       are not rebuilt yet; rows ``pos_transfers_per_decision`` and
+       ``neg_transfers_per_decision`` stay in ``signoff/pending``.
    * - 26
      - Four of six Convert runs were stopped at 110 minutes in CI, and follow has never run
        whole there.
@@ -241,7 +251,8 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - Follow's budget sets CI's time; every main row to gate again.
      - Open. The Convert runs are now stopped at 88 minutes so that CI ends within 100, and
        the rows they carry stand in ``signoff/pending`` as not measured. The README's timing
-       table keeps points, iterations and wall time of each whole-circuit run. @@26@@
+       table keeps points, iterations and wall time of each whole-circuit run; CI's wall time
+       is in the README.
    * - 27
      - ``settle`` judged the schematic OTA, which since the layout had no wire loads.
      - serious
@@ -298,7 +309,8 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - serious
      - The check runs convert_pos, convert_neg and follow at three corners, against the
        reference and against the production settings' own halving.
-     - ``make convergence`` builds all nine points. @@34@@
+     - ``make convergence`` builds all nine points; four of them were run (README,
+       Convergence), and the production settings failed at each.
    * - 35
      - The check read instants and sampled values only, so the transfer could move
        unseen.
@@ -311,4 +323,8 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - The mechanism of bypass was misstated, and so was the channel that moved 5.7 ns.
      - moderate
      - Mechanism and channel corrected; bypass off is the first candidate.
-     - Bypass off at the 2 ns cap on the convert_pos point: @@36@@
+     - Bypass off at the 2 ns cap on the convert_pos point at typical took 10,240 points
+       against 10,086 and read the sampled TM 0.00053 and the y1 residual 0.27 mV from the
+       reference, against 0.00026 and 0.12 mV with bypass on; at a 1 ns cap it moved by
+       0.0019 from itself, so bypass off alone does not make the settings converge
+       (``doc/failures.rst``, Production settings not converged).

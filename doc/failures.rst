@@ -240,12 +240,17 @@ Production settings not converged
    an error that does not converge. Attempts, each a 16 us run at the same point against
    the same reference: bypass off at 2 ns read 0.00053 and 0.27 mV away, and 0.0019 and
    0.17 mV away from itself at 1 ns; the plain trapezoidal rule (xmu = 0.5) with bypass off
-   read 0.0018 away; gear with bypass off at a 4 ns cap opened three pairs more than 100 ns
-   apart from the reference. Gear with bypass off and the default chgtol (1e-14) at a 1 ns
+   read 0.0018 away; gear with bypass off at a 4 ns cap left three openings more than 100 ns
+   from any of the reference's. Gear with bypass off and the default chgtol (1e-14) at a 1 ns
    cap opened both channels within 0.13 ns of the reference and read the residual within
    0.08 mV, but the sampled TM 0.00055 away, and 0.0006 at 0.5 ns, although the 1 ns and
    0.5 ns runs agreed with each other within 0.00005; they took 107,911 and 131,920 Newton
-   iterations against the production settings' 45,039. @@GEAR16@@ Not fixed: no setting that the CI time allows passes,
+   iterations against the production settings' 45,039. With the reference's chgtol of 1e-16
+   the same gear runs passed: at 1 ns within 0.06 ns, 0.00002 of sampled TM and 0.003 mV of
+   the reference, and within 0.04 ns and 0.00004 of the 0.5 ns run, at 203,959 iterations.
+   Not tried beyond that one point. At convert_neg and follow at typical and at convert_pos
+   at slow the production settings failed too, worst at slow, where the sampled TM moved by
+   0.0071 at half the cap. Not fixed: no setting that the CI time allows passes,
    and the plan's means (fewer devices and events) are the way on. The check's table is in
    the README.
 
@@ -258,6 +263,16 @@ Error-controlled steps lost the sequence
    cap the damped rule with bypass off took 5,694 points (279 s) and read 0.0085 of sampled
    TM away from the reference. Without a cap the iterations per point, not the points, set
    the time, and the logic edges that a large step crosses are not resolved. Not fixed.
+
+Device bypass off did not end the latch swaps
+   Bypass off was the first candidate for the decisions that follow a latch swap, because one
+   26 us run with a swap had run clean without it. ``convert_short`` with the extracted first
+   integrator and bypass off (2026-12-22, 40 decisions, beside nine other runs) still made
+   one decision after a missed request at slow, and none at fast, where one channel's lag
+   jumped by half a period once (sample_skew_ns 598, sampled_tm_error 0.016), which was not
+   traced. The 278 us convert_pos run at slow and convert_neg run at fast with bypass off did
+   not finish in 110 minutes. Not fixed: the latches with weak keepers of "Done and pair-used
+   latches cleared as the transfer ended" are the next step.
 
 Detector with a large input pair, not taken
    A detector with a 14/14 um first pair, its reference gate on a twin of the

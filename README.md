@@ -112,7 +112,61 @@ of each channel, fails the comparison. The limits:
 | production against reference, and against production_half | 0.25 ns | 2 ns | 0.0005 | 0.16 mV |
 | reference_double against reference | 0.05 ns | 0.1 ns | 0.0001 | 0.03 mV |
 
-@@CONVTABLE@@
+The check was run on 2026-12-22 on commit 3f6c0a5, in parts, with up to nine runs at once
+on the 8 cores, so its wall times are not those of a run alone. That circuit differs from the
+present one only in the second integrator's OTA, which now carries its wiring estimate
+(`ota_wired`); the check was not repeated after that. convert_neg and follow at slow and all
+three points at fast were not run, and `python3 -m nenro.convergence` reports each of them
+as a check that could not run.
+
+| Bench | Corner | Settings | Points | Iterations | Seconds | Sampled TM | Residual (mV) |
+|---|---|---|---|---|---|---|---|
+| convergence_follow | typical | production | 15908 | 57239 | 431 | 0.57496 | 2.963 |
+| convergence_follow | typical | production_half | 30163 | 93138 | 683 | 0.57499 | 3.438 |
+| convergence_follow | typical | reference | 250846 | 610712 | 5579 | 0.57385 | 2.330 |
+| convergence_follow | typical | reference_double | 142778 | 397353 | 3602 | 0.57384 | 2.328 |
+| convergence_pos | typical | production | 10086 | 45039 | 212 | 0.57731 | 5.257 |
+| convergence_pos | typical | production_half | 18118 | 66126 | 313 | 0.57541 | 5.598 |
+| convergence_pos | typical | reference | 153118 | 404853 | 3115 | 0.57705 | 5.140 |
+| convergence_pos | typical | reference_double | 92651 | 286681 | 2152 | 0.57706 | 5.135 |
+| convergence_pos | slow | production | 10022 | 47795 | 384 | 0.56941 | 3.506 |
+| convergence_pos | slow | production_half | 18138 | 67141 | 584 | 0.56235 | 6.283 |
+| convergence_pos | slow | reference | 151015 | 400074 | 3541 | 0.57549 | 2.947 |
+| convergence_pos | slow | reference_double | 90939 | 281475 | 2627 | 0.57550 | 2.951 |
+| convergence_neg | typical | production | 9671 | 41462 | 312 | -0.57691 | -1.733 |
+| convergence_neg | typical | production_half | 17882 | 64827 | 467 | -0.57608 | -1.528 |
+| convergence_neg | typical | reference | 152903 | 405417 | 3503 | -0.57757 | -2.339 |
+| convergence_neg | typical | reference_double | 92564 | 288113 | 2401 | -0.57758 | -2.336 |
+
+| Bench | Corner | Run | Against | Shift 1, largest (ns) | Shift 2, largest (ns) | Skew (ns) | TM | Residual (mV) | Unmatched | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| convergence_follow | typical | production | reference | -1.106, 1.986 | +0.724, 1.876 | 1.830 | 0.00111 | 0.632 | 0 | FAIL |
+| convergence_follow | typical | production | production_half | -0.225, 1.253 | -4.811, 6.215 | 4.587 | 0.00003 | 0.475 | 0 | FAIL |
+| convergence_follow | typical | reference_double | reference | +0.019, 0.039 | +0.010, 0.023 | 0.010 | 0.00000 | 0.002 | 0 | pass |
+| convergence_pos | typical | production | reference | -1.080, 2.027 | -1.008, 2.151 | 0.072 | 0.00026 | 0.117 | 0 | pass |
+| convergence_pos | typical | production | production_half | -0.066, 1.283 | +0.024, 1.622 | 0.089 | 0.00190 | 0.341 | 0 | FAIL |
+| convergence_pos | typical | reference_double | reference | +0.025, 0.046 | +0.030, 0.062 | 0.005 | 0.00001 | 0.005 | 0 | pass |
+| convergence_pos | slow | production | reference | -1.753, 2.553 | -1.513, 2.561 | 0.240 | 0.00608 | 0.558 | 0 | FAIL |
+| convergence_pos | slow | production | production_half | -0.972, 2.394 | -0.846, 2.572 | 0.127 | 0.00706 | 2.778 | 0 | FAIL |
+| convergence_pos | slow | reference_double | reference | +0.028, 0.057 | +0.029, 0.078 | 0.001 | 0.00001 | 0.003 | 0 | pass |
+| convergence_neg | typical | production | reference | -1.145, 2.054 | -1.163, 2.128 | 0.018 | 0.00066 | 0.606 | 0 | FAIL |
+| convergence_neg | typical | production | production_half | -0.201, 1.064 | -0.047, 1.304 | 0.155 | 0.00084 | 0.204 | 0 | FAIL |
+| convergence_neg | typical | reference_double | reference | +0.020, 0.041 | +0.012, 0.019 | 0.008 | 0.00001 | 0.003 | 0 | pass |
+
+The reference agrees with its own halving at every point run, so it serves. The production
+settings fail: against their own halving at every point, and against the reference at three
+of the four. At convert_pos at typical they sit within every limit of the reference, but a
+1 ns cap moves the sampled TM by 0.0019, so that agreement is one point of an error that does
+not converge. At slow the production settings read the sampled TM 0.0061 below the reference
+and at follow they skew the channels by 1.8 ns against it. The whole-circuit figures made at
+the production settings are therefore unconfirmed, and every table below says so.
+
+One setting passed at the one point where it was tried: gear (maxord 2) with bypass off and
+chgtol 1e-16 at a 1 ns cap read the convert_pos point at typical within 0.06 ns, 0.00002 of
+sampled TM and 0.003 mV of the reference, and within 0.04 ns and 0.00004 of itself at 0.5 ns.
+It took 49,210 points and 203,959 Newton iterations for the 16 us (1,927 s with nine runs on
+the machine), about 4.5 times the production settings' iterations. The attempts that failed
+are in `doc/failures.rst` (Production settings not converged).
 
 ## Simulation time
 
@@ -126,7 +180,16 @@ loads, and a 2 ns point takes about four and a half iterations.
 
 | Run | Simulated time | Time points | Newton iterations | Wall time | Conditions |
 |---|---|---|---|---|---|
-@@SIMTABLE@@
+| convergence_pos, typical, production settings | 16 us | 10,086 | 45,039 | 212 s | `make convergence` runs of 2026-12-22, four runs at once |
+| convergence_pos, slow, production settings | 16 us | 10,022 | 47,795 | 384 s | as above, up to nine runs at once |
+| convergence_neg, typical, production settings | 16 us | 9,671 | 41,462 | 312 s | as above |
+| convergence_follow, typical, production settings | 28 us | 15,908 | 57,239 | 431 s | as above |
+| convergence_pos, typical, reference (0.125 ns) | 16 us | 153,118 | 404,853 | 3,115 s | as above |
+| convergence_follow, typical, reference (0.125 ns) | 28 us | 250,846 | 610,712 | 5,579 s | as above |
+| convergence_pos, typical, gear, bypass off, chgtol 1e-16, 1 ns | 16 us | 49,210 | 203,959 | 1,927 s | as above |
+| convert_neg, typical, production settings | 278 us | | | 6,161 s | CI run of commit 998949f, eight runs at once |
+| convert_neg, fast, production settings | 278 us | | | 6,521 s | as above |
+| convert_pos, slow, and convert_neg, fast, bypass off | 278 us | | | not finished in 110 minutes | `signoff sim` of 2026-12-22, beside seven other runs |
 
 A 278 us Convert run at the production settings therefore takes about an hour on one core,
 and follow about two. The plan allows 20 minutes for the slow Convert run on one core (10 as
@@ -397,7 +460,9 @@ is not built yet, with its measured value or its reason; `make test` prints it. 
 - follow: not measured in CI, because the run takes about twice a Convert run;
 - make convergence: the production settings fail against their own halving at typical, and
   the check has not been run at slow and fast;
-- decisions after a missed request, from solver steps that swap a sequencer latch; @@LATCH@@
+- decisions after a missed request, from solver steps that swap a sequencer latch; device
+  bypass off did not remove them at slow, and latches with weak keepers, which did on an
+  earlier branch, are not rebuilt yet;
 - int1_transfer at slow (1.18 %) and the chopped offset (0.00116) on the extracted first
   integrator, whose summing nodes carry about 0.56 pF of wiring;
 - the sampled TM (0.0034 to 0.0125 against 0.004), which the detector's threshold and skew
