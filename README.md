@@ -48,13 +48,41 @@ and estimated wire and bottom-plate loads.
 
 ## Results
 
-The figures below are from the CI run of @@CIRUN@@ on a clean clone, unless a row names
-another run. Whole-circuit rows simulate the first integrator from its extracted layout and
-every other block from its schematic. Convergence says whether `make convergence` passed for
+The figures below are from the CI run of commit c0717e1 (2026-12-22, clean clone, empty HOME,
+89 minutes on 8 cores), unless a row names another run. Whole-circuit rows simulate the first
+integrator from its extracted layout and every other block from its schematic. Convergence says whether `make convergence` passed for
 the settings that made the figure; it applies to whole-circuit figures only (see
 Convergence).
 
-@@RESULTS@@
+| Row | Limit | Typical | Slow | Fast | Netlist | Run | Convergence |
+|---|---|---|---|---|---|---|---|
+| function_typical, Convert TM = +0.57 | <= 0.02 | not measured, stopped at 88 min; 0.0159 in the CI run of commit 1cd7016 | | | extracted (1cd7016: schematic) | CI | failed |
+| convert_pos, tm_error | <= 0.02 | not measured; 0.0159 | not measured; 0.0153 | not measured; 0.0159 | extracted (1cd7016: schematic) | CI; last figures CI of commit 1cd7016 | failed |
+| convert_neg, tm_error | <= 0.02 | not measured; 0.0081 | not measured; 0.0081 | not measured; 0.0081 | extracted | CI; last figures CI of commit 998949f (slow: 1cd7016, schematic) | failed |
+| follow, tm_error at 500 kHz | <= 0.02 | not measured, stopped at 20 min | not measured | not measured | extracted | CI | failed at typical |
+| wake, first passing window | <= 15 us | | not measured; 4.86 us | | extracted (1cd7016: schematic) | CI; last figure CI of commit 1cd7016 | failed |
+| sleep, power-down current | <= 1 uA | | | 0.103 uA | schematic | CI | not applicable |
+| budget, active current | <= 400 uA | not measured; 276.7 uA | | | extracted (1cd7016: schematic) | CI; last figure CI of commit 1cd7016 | failed |
+| settle, first integrator phase margin | >= 55 deg | 79.1 deg | 74.6 deg | 81.1 deg | extracted (fitted kick response) | CI | not applicable |
+| stability_int2 | >= 55 deg | 66.3 deg | 66.7 deg | 65.1 deg | schematic with wiring estimate | CI | not applicable |
+| stability_cm1 | >= 45 deg | 95.6 deg | 100.2 deg | 93.5 deg | schematic with wiring estimate | CI | not applicable |
+| stability_cm2 | >= 45 deg | 90.6 deg | 91.3 deg | 90.4 deg | schematic with wiring estimate | CI | not applicable |
+| startup, bias settling | <= 5 us | 1.27 us | 1.90 us | 1.21 us | schematic | CI | not applicable |
+| power_on_strobes | >= 6 | 8 | 8 | 8 | extracted | CI | not judged |
+| int1_transfer, step error | <= 1 % | 0.67 % | 1.18 %, missed | 0.42 % | extracted | CI | not applicable |
+| tgate_ron, sampling switch | <= 2 kOhm | 0.14 kOhm | 1.71 kOhm | 0.07 kOhm | schematic | CI | not applicable |
+| detector_ratio at 1 MHz | <= 0.004 | 0.0023 | 0.0025 | 0.0021 | schematic | CI | not applicable |
+| detector_skew at 500 kHz | <= 1 ns | 2.41 ns, missed | 2.06 ns, missed | 2.57 ns, missed | schematic | CI | not applicable |
+| sequencer_faults, edges deleted and added | 0 | 0 | | | schematic | CI | not judged |
+| pos and neg sampled_tm_error, transfer_tm_error, transfers_per_decision | 0.004, 0.007, 0 | not measured | not measured | not measured | extracted | CI; last figures in `signoff/pending` | failed |
+| model_agreement, model_mismatch, resolve, logic_bench, logic_reset, flow rows | | not built | | | | | |
+
+"Not measured" means that CI stopped the run before it ended; the figure after it is the last
+one measured, with its run, and stands unconfirmed. "Not judged" marks a whole-circuit bench
+that `make convergence` does not cover. The settle, int1_transfer and chopped-offset figures
+come from the extracted first integrator: each of those runs' cells (`cells.spice` in its run
+folder) begins with "integrator1, extracted by Magic", although `signoff`'s table marks the
+rows as schematic (listed in `signoff/pending`).
 
 The model, resolve, decimator and flow rows have no bench yet. A Convert run with the present
 circuit needs longer than CI gives it (see Simulation time), so its rows are listed in
@@ -195,7 +223,8 @@ A 278 us Convert run at the production settings therefore takes about an hour on
 and follow about two. The plan allows 20 minutes for the slow Convert run on one core (10 as
 a goal), and CI would need follow to end within 90 minutes with eight runs at once, so CI
 stops the Convert runs at 88 minutes and follow at 20, and their rows stand in
-`signoff/pending` as not measured. CI misses the specification's aim of 30 minutes. @@CITIME@@
+`signoff/pending` as not measured. CI misses the specification's aim of 30 minutes. The CI run of commit c0717e1 took 5,342 s
+(89 minutes) on 8 cores, beside two other simulations for most of it.
 The settings that `make convergence` tried on the way to a cheaper run are recorded in
 `doc/failures.rst` (Production settings not converged, Error-controlled steps lost the
 sequence); none was both converged and cheaper.
