@@ -20,9 +20,12 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# drawn first integrator and its picture
+# drawn first integrator, its Magic extraction, and that netlist with parallel fingers merged,
+# which every bench simulates
 layout:
 	$(KLAYOUT_PYTHON) layout/integrator1.py
+	signoff extract -D int1_netlist= --to build/magic signoff/integrator1.toml integrator1
+	$(PYTHON) layout/merge_parallel.py build/magic/integrator1.spice build/extracted/integrator1_merged.spice
 
 # picture of the drawn layout for the docs
 picture: layout
@@ -48,18 +51,18 @@ define bench-run
 endef
 
 # typical Convert run with its figures
-convert:
+convert: layout
 	$(call bench-run,convert_pos,typical)
 
 # any bench at one corner: make sim BENCH=follow CORNER=slow
-sim:
+sim: layout
 	$(call bench-run,$(BENCH),$(CORNER))
 
 clean:
 	rm -rf build
 
 # run time of a ten-cycle Convert at each corner, for the README
-time-ten:
+time-ten: layout
 	@for corner in typical slow fast; do \
 		start=$$(date +%s); \
 		signoff sim $(CONFIG) convert_ten --corner $$corner | head -1; \
@@ -70,7 +73,7 @@ time-ten:
 ALPHAS_FINE := $(shell seq -s, 0 10 350)
 ALPHAS_COARSE := $(shell seq -s, 0 30 330)
 
-alpha-sweep:
+alpha-sweep: layout
 	@mkdir -p build
 	signoff sim $(CONFIG) convert_short -j $(JOBS) --out build/alpha_typical --corner typical --at alpha=$(ALPHAS_FINE) | tee build/alpha_typical.txt
 	signoff sim $(CONFIG) convert_short -j $(JOBS) --out build/alpha_slow --corner slow --at alpha=$(ALPHAS_COARSE) | tee build/alpha_slow.txt
@@ -94,7 +97,7 @@ convergence: layout
 # run each block's shortest bench at the crossing corners, outside CI
 # The sequencer runs beside the other benches, so two simulations at most run at once and no
 # two runs share a bench, because a run empties its bench's folder.
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@rm -f build/crossings/*.txt
 	@for lane in "sequencer" "$(filter-out sequencer,$(CROSSING_BENCHES))"; do \
