@@ -368,6 +368,15 @@ integrator below). The figures below are from runs on 2026-12-21 of the layout i
 | int1_transfer summing_cm_offset_mv | -45.1 | -42.5 | same |
 | int1_transfer supply_ua | 131.2 | 129.3 | same |
 
+`make layout` draws the cell, has `signoff extract` write Magic's netlist to `build/magic/`,
+and merges its parallel fingers with `layout/merge_parallel.py`. The 354 extracted transistors
+become 124 instances with m, each carrying the mean junction area and perimeter of its
+fingers and mult = m, so that the kit's mismatch scales as for the separate fingers. Every
+bench simulates this merged netlist (the cell's `extracted` key). In the runs of 2026-12-22 at
+commit a5f5566 it gave int1_step 0.667 % against 0.668 % for Magic's netlist (worst corner,
+`signoff run signoff/integrator1.toml`, 12 s for the three corners against 26 s), settle 79.12
+deg at typical against 79.1, and int1_transfer 1.174 % at slow against 1.18 %.
+
 After `ota` was split into its devices (`ota_devices`) and `ota_wired`, `signoff run -j 2
 signoff/integrator1.toml` ended SIGNOFF PASS again on 2026-12-22, with the same drawn shapes,
 162 devices and 47 ports matching, and int1_step from 0.366 % to 0.668 % (slow).
