@@ -23,14 +23,12 @@ cwsp sp 0 3f
 cwsn sn 0 3f
 
 * switch opens at 5 ns through the quantizer's line driver, clock fires at 8 ns
-vttop ttop_in 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
-xdrv ttop_in ttop ttop_b vdd 0 drv2
+vdec dec 0 pwl(0 0 5n 0 5.2n {vdd})
+xtop dec ttop ttop_b vdd 0 topline
 vclk clk 0 pwl(0 0 8n 0 8.2n {vdd})
 
-* comparator and its output detectors
-xsa sp sn clk op on vdd 0 strongarm
-xopl op opfell vdd 0 lowinv
-xonl on onfell vdd 0 lowinv
+* comparator with its output latch and strobe delay, which load its outputs
+xdecide sp sn clk 0 op on bit strobe vdd 0 decision
 
 .control
 set num_threads=1

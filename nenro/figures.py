@@ -127,6 +127,57 @@ def sequence_errors(t, xf1, xf2, strobe, vdd, begin=None, count=None):
     return int(np.count_nonzero((count1 != 1) | (count2 != 1))), int(strobes.size)
 
 
+def quantizer_decisions(t, bit, strobe, dec, total, vdd):
+    """Quantizer bench figures, one decision for each rising edge of dec.
+
+    A decision is wrong when bit at its strobe does not give the sign of
+    total (y1 + y2). Strobe faults count the dec intervals without exactly one
+    rising strobe. bit settles when it last leaves the band within 10 % of
+    vdd of its level at the strobe.
+    """
+    t, bit, strobe, dec, total = bitstream.check_waveform(t, bit, strobe, dec, total)
+    threshold = vdd / 2
+    starts = bitstream.crossings(t, dec, threshold, rising=True)
+    strobes = bitstream.crossings(t, strobe, threshold, rising=True)
+    falls = bitstream.crossings(t, strobe, threshold, rising=False)
+    if starts.size == 0:
+        raise ValueError("dec never rises")
+    edges = np.append(starts, np.inf)
+    wrong = faults = 0
+    margins, latencies = [], []
+    for k, start in enumerate(starts):
+        inside = strobes[(strobes > start) & (strobes < edges[k + 1])]
+        if inside.size != 1:
+            faults += 1
+            continue
+        rise = inside[0]
+        level = np.interp(rise, t, bit)
+        expected = np.interp(rise, t, total) > 0
+        if (level > threshold) != expected:
+            wrong += 1
+        target = vdd if level > threshold else 0.0
+        before = (t >= start) & (t <= rise) & (np.abs(bit - target) > 0.1 * vdd)
+        settle = t[before][-1] if np.any(before) else start
+        margins.append(rise - settle)
+        latencies.append(rise - start)
+
+    # bit must hold while strobe is high
+    changes = np.concatenate([bitstream.crossings(t, bit, threshold, rising=True),
+                              bitstream.crossings(t, bit, threshold, rising=False)])
+    held = 0
+    for rise in strobes:
+        following = falls[falls > rise]
+        end = following[0] if following.size else t[-1]
+        held += int(np.count_nonzero((changes > rise) & (changes < end)))
+
+    figures = {"decisions": float(starts.size), "wrong_decisions": float(wrong),
+               "strobe_faults": float(faults), "bit_changes_in_strobe": float(held)}
+    if margins:
+        figures["settle_to_strobe_min_ns"] = float(min(margins)) * 1e9
+        figures["dec_to_strobe_max_ns"] = float(max(latencies)) * 1e9
+    return figures
+
+
 def read_table(path, columns, named=False):
     """Read a wrdata table with a header of the given columns.
 
@@ -166,11 +217,12 @@ def main(argv=None):
     strobes = commands.add_parser("strobes", help="strobes after a time")
     strobes.add_argument("--after", type=float, required=True, help="seconds")
     strobes.add_argument("--table", default="power_on.txt", help="table name in the run folder")
+    quantizer = commands.add_parser("quantizer", help="decisions of the quantizer bench")
     sequence = commands.add_parser("sequence", help="transfers per decision")
     sequence.add_argument("--runs", type=int, required=True, help="number of tables seq_K.txt")
     sequence.add_argument("--least", type=int, required=True,
                           help="decisions a run must reach; each one short counts as a bad cycle")
-    for command in (convert, short, strobes, sequence):
+    for command in (convert, short, strobes, quantizer, sequence):
         command.add_argument("--data", default=None, help="table written by the deck")
     args = parser.parse_args(argv)
 
@@ -196,6 +248,12 @@ def main(argv=None):
             print(f"reading {path}", file=sys.stderr)
             run = read_table(path, ("time", "strobe"))
             figures = {"strobes": float(count_strobes(run["time"], run["strobe"], vdd, args.after))}
+        elif args.command == "quantizer":
+            path = args.data or os.path.join(folder, "quantizer.txt")
+            print(f"reading {path}", file=sys.stderr)
+            run = read_table(path, ("time", "bit", "strobe", "dec", "sum"), named=True)
+            figures = quantizer_decisions(run["time"], run["bit"], run["strobe"], run["dec"],
+                                          run["sum"], vdd)
         else:
             bad = decisions = 0
             for k in range(args.runs):
