@@ -14,8 +14,8 @@ vcm vcm 0 {vdd/2}
 * reset for the first 50 ns, as rst_q in the sequencer's reset
 vrst rst 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 
-* one decision every 200 ns, dec high for 40 ns, as long as the sequencer holds it past the strobe
-vdec dec 0 pulse(0 {vdd} 100n 0.2n 0.2n 40n 200n)
+* one decision every 200 ns, dec high for 60 ns, which the sequencer holds until after the strobe
+vdec dec 0 pulse(0 {vdd} 100n 0.2n 0.2n 60n 200n)
 
 * Differential levels of y1 and y2 in mV, changed 80 ns before each decision: 2 mV of each sign,
 * the same after 0.5 V of the other sign, and nearly equal y1 and y2 of opposite signs, which a

@@ -3,11 +3,9 @@
 .subckt strongarm inp inn clk op on vdd vss
 * long tail keeps the peak current near 40 uA
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* Input pair, wide and long for offset. Low threshold, because at the slow corner a standard
-* pair at half the supply leaves the tail almost no voltage and regenerates with 4.6 ns a time
-* constant.
-xin1 x1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xin2 x2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* input pair, wide and longer than minimum for offset
+xin1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xin2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * Cross-coupled pair, low threshold. With standard devices the balance point at the slow
 * corner leaves both pairs near threshold (outputs at 0.78 V from 1.7 V), and the latch
 * regenerates with 4.4 ns a time constant.
@@ -30,6 +28,10 @@ xcx2 on op sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * bottom plates, 3 % of each unit
 cbop op vss 1.5f
 cbon on vss 1.5f
+* 50 fF to ground on each output lengthens the common-mode fall, in which only the input pair
+* acts, so the cross-coupled pair's mismatch is divided by more gain
+xcgp op vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcgn on vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * wire load
 cwop op vss 2f
 cwon on vss 2f
