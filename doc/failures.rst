@@ -38,6 +38,20 @@ Comparator decided by the solver
    detectors read the outputs, so their common fall before regeneration is not taken as a
    decision.
 
+Comparator held at its balance point by the solver
+   A leaner quantizer first had 50 fF from each StrongARM output to ground instead of 0.5 pF.
+   In the quantizer bench at the fast corner with a 2 ns step cap, five of twelve decisions
+   gave no strobe while dec was high and three gave the wrong sign, all at 2 mV. The outputs
+   sat near 1.0 V for 35 ns with a difference of about 30 mV that changed sign at every step.
+   Cause: with a step longer than the regeneration time constant, the damped trapezoidal
+   rule turns the latch's growing mode into one that flips sign each step, and the step
+   control, whose tolerance is relative to each capacitor's charge (here about 50 fF times
+   1 V), accepts such steps. Fix: the comparator's capacitance is placed across its outputs
+   (two 50 fF units, one each way round). That capacitor holds almost no charge near the
+   balance point, so the step control follows the regeneration from a few millivolts on.
+   The bench then decided all twelve cases with one strobe each at the three corners, at
+   step caps of 2, 4 and 8 ns, with device bypass on and off.
+
 Small channel sampled late, moved by the large channel
    Both detectors returned their differentiator resistors to vcm_out. The large channel's
    differentiator current (about 2 uA at 1 MHz) moved vcm_out by about 15 mV, and the small
@@ -290,6 +304,23 @@ Detector with a large input pair, not taken
 
 Blocks
 ------
+
+StrongARM slow at the slow corner
+   With its capacitance across the outputs, the StrongARM took 27 ns from its clock to a
+   0.9 V split at 2 mV at the slow corner. At the balance point the outputs sat at 0.78 V
+   from 1.7 V, which leaves the cross-coupled nfets and pfets both near threshold, and the
+   latch regenerated with a time constant of 4.4 to 4.6 ns. A low-threshold input pair did
+   not change it. Fix: a low-threshold cross-coupled pair (nfet 1/0.15 um, pfet 1/0.35 um),
+   which splits in about 11 ns.
+
+StrongARM offset past 20 mV with low-threshold devices
+   The 3 sigma offset of 20 samples at typical was 47.5 mV with a low-threshold input pair
+   (8/0.5 um) and cross-coupled pair, 26 mV with the standard 8/0.3 um input pair, and 45 mV
+   with standard cross-coupled nfets. With only the capacitance across the outputs the
+   common-mode fall, in which only the input pair acts, is short, so the cross-coupled
+   pair's mismatch is divided by little gain. Fix: the standard input pair, the
+   low-threshold cross-coupled pair, and 50 fF from each output to ground as well, which
+   gives -16.8 and +17.7 mV.
 
 Sampling switch 14.3 kOhm at the slow corner
    The 8/0.35 um lvt nfet and 8/0.15 um pfet gave 1.29 kOhm typical but 14.3 kOhm at ss,
