@@ -77,7 +77,7 @@ xbitn bit sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 xbitp bit sb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * Strobe delay: a nor gate of the two detectors whose pull-down is two long nfets, so the strobe
-* rises about 4 ns after the decision and falls as soon as the comparator resets.
+* rises 5 to 8 ns after bit settles and falls as soon as the comparator resets.
 * series pfets, twice unit, recharge m within a nanosecond
 xdonep1 mid opfell vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdonep2 m onfell mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -103,7 +103,7 @@ xttopbp ttop_b ttop vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 p
 .subckt quantizer y1p y1n y2p y2n vcm dec rst bit strobe vdd vss
 
 * Decide sequence: top plates open, bottom plates open, bottom plates shared, comparator fires.
-* The lines form one chain of gates, so the group lasts about a nanosecond up to the share.
+* The lines form one chain of gates, so the share follows dec within 1.0 to 1.4 ns.
 xtop dec ttop ttop_b vdd vss topline
 
 * Bottom plates close only once share is low, so the two integrator outputs are never shorted.
@@ -126,8 +126,8 @@ xsharebp2 share_b tbot_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0
 xsharen share share_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsharep share share_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* Fire about 3 ns after the share, so the shared plates settle at the slow corner (about
-* 1 ns a time constant); the clock falls as soon as the share ends.
+* Fire 5 to 7 ns after the share, so the shared plates settle at the slow corner (about 1 ns a
+* time constant); the clock falls as soon as the share ends.
 * fast recharge, unit pfet
 xfirep fire share vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * long nfet, 7 uA with little spread over the corners
