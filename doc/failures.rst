@@ -288,6 +288,24 @@ Device bypass off did not end the latch swaps
    not finish in 110 minutes. Not fixed: the latches with weak keepers of "Done and pair-used
    latches cleared as the transfer ended" are the next step.
 
+Gear with a tight charge tolerance, at coarser caps
+   Against the gear reference of commit 3f6c0a5 at the convert_pos point at typical (the
+   first 16 us, openings after 4 us), gear with maxord 2, bypass off and chgtol 1e-16 passed
+   at a 2 ns cap (42,477 points, 194,153 iterations) and at 4 ns (38,572 points, 185,314
+   iterations, within 0.05 ns, 1.2e-5 of sampled TM and 0.07 mV of residual), but at 20 ns a
+   channel's openings moved by up to 22 ns and the sampled TM by 0.004. With chgtol 1e-15 at 4
+   ns it passed at that point (23,726 points, 130,314 iterations), but missed at convert_neg
+   typical (residual 0.73 mV, one opening 4.6 ns off), follow typical (skew 1.9 ns, sampled
+   TM 0.003) and convert_pos slow (residual 0.23 mV). The damped trapezoidal rule with
+   chgtol 1e-16 and bypass off at 4 ns opened the channels 3.0 and 4.1 ns early and read
+   the sampled TM 0.009 away. The references predate the second integrator's wiring estimate
+   and the merged extraction, so these runs (2026-12-22, commit a5f5566, one core each beside
+   other runs) are a guide, not a verdict. With chgtol 1e-16 the median step is 22 ps, and
+   the points gather at the switching events: about 1,100 in the first 100 ns of each cycle,
+   against 13 in a quiet 50 ns. The time therefore follows the number of separate events,
+   not the cap. Not fixed: the production settings stay as they were until the check is run
+   again on the present circuit.
+
 Detector with a large input pair, not taken
    A detector with a 14/14 um first pair, its reference gate on a twin of the
    differentiator network, a 20 kOhm differentiator resistor and long bias mirrors met the
