@@ -96,8 +96,9 @@ run of 2026-12-21 at commit 1cd7016, plotted by `doc/plot_convert.py`).
 The short mismatch benches run 20 fixed-seed samples (`signoff sim ... --samples 20`,
 2026-12-21, schematic); the sign-off runs their samples at typical only. The typical column
 of the chopped-offset row is from the extracted first integrator in the CI run of commit
-998949f; its slow and fast columns and those of the StrongARM row are from the first circuit
-and were not run again.
+998949f, and its slow and fast columns are from the first circuit and were not run again.
+The StrongARM row is from the rebuilt quantizer (`signoff sim --samples 20`, 2026-12-22,
+the larger of the two tails' 3 sigma), which was not run at fast.
 
 | Row | Limit (3 sigma) | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -108,7 +109,7 @@ and were not run again.
 | mismatch_int1_chopped_offset | 0.001 | 0.00116, missed | 0.00021 | 0.00134, missed |
 | mismatch_caps_pos, capacitor ratios at +0.6 | 0.002 | 0.00045 | 0.00045 | 0.00046 |
 | mismatch_caps_neg, capacitor ratios at -0.6 | 0.002 | 0.00050 | 0.00050 | 0.00050 |
-| mismatch_strongarm_offset | 20 mV | 15.83 mV | 19.08 mV | 20.06 mV, missed |
+| mismatch_strongarm_offset | 20 mV | 17.7 mV | 18.9 mV | not run |
 
 ## Convergence
 
@@ -199,12 +200,15 @@ are in `doc/failures.rst` (Production settings not converged).
 ## Simulation time
 
 The production settings (`benches/whole_circuit.inc`) cap the time step at 2 ns, damp the
-trapezoidal rule (xmu = 0.4) and keep ngspice's device bypass on. With the extracted first
-integrator the whole circuit holds 1,374 MOSFETs (counting multipliers): 648 in the sequencer
-(171 of them in its 24 line drivers), 354 in the first integrator, 125 in the quantizer, 79
-in the bias, 58 in the second integrator and 55 in each detector. Every Newton iteration
-loads every device, at about 4 us each here, so most of a run's time is spent in device
-loads, and a 2 ns point takes about four and a half iterations.
+trapezoidal rule (xmu = 0.4) and keep ngspice's device bypass on. The whole circuit holds
+1,049 MOSFET instances: 648 in the sequencer (171 of them in its 24 line drivers), 124 in the
+first integrator (354 extracted transistors with their parallel fingers merged), 68 in the
+quantizer, 79 in the bias, 58 in the second integrator and 36 in each detector. Every Newton
+iteration loads every device, so most of a run's time is spent in device loads, and a 2 ns
+point takes about five iterations. The table below was measured before the quantizer was
+rebuilt and before the extraction was merged. With both, a 47 us convert_short run at typical
+took 542 s, 31,605 points and 156,536 iterations (`signoff sim` of 2026-12-22, commit a5f5566,
+beside other runs), against 686 s with Magic's netlist unmerged.
 
 | Run | Simulated time | Time points | Newton iterations | Wall time | Conditions |
 |---|---|---|---|---|---|
@@ -286,11 +290,12 @@ reconnects to y1 after its own transfer, once the first integrator is idle.
 | blank after a retrack | a short ramp timer of its own | as the transfer timer |
 | grant to transfer switches closed | a rising-edge lag cell (lagr) | 2.4 ns |
 | end of a transfer to the next grant | a falling-edge lag cell (lagf) | 4.4 ns |
-| dec to strobe | the quantizer's three lag cells, the StrongARM and two lag cells | 35 ns with one strobe lag cell, about 3 ns more now |
-| strobe width | a lag cell and the quantizer's reset | 5.7 ns |
+| dec to strobe | the quantizer's decide chain, the StrongARM, its decision latch and strobe delay | up to 44 ns at slow |
+| bit to strobe | the quantizer's strobe delay | at least 5.5 ns |
 
-The figures were read from a 22 us whole-circuit run at typical (schematic) with the same
-timer and lag cells. The blanks were then made by one symmetric delay and are not read here.
+The timer and lag-cell figures were read from a 22 us whole-circuit run at typical
+(schematic); the quantizer's from its own bench (`signoff sim signoff/nenro.toml quantizer`,
+2026-12-22, every corner). The blanks were then made by one symmetric delay and are not read here.
 
 Every loop in which a latch's output ends its own set or clear input runs through a node that
 one step of the solver cannot move: a ramp timer, a blank timer, or a lag cell of a few
