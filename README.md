@@ -48,6 +48,14 @@ and estimated wire and bottom-plate loads.
 
 ## Results
 
+The CI run of commit 9cca716 (2026-12-22, clean clone, empty HOME, 2,447 s on 8 cores) ran every
+Convert run to its end, with the extracted first integrator, the rebuilt quantizer and the
+production settings, which `make convergence` has not passed. function_typical 0.0159,
+convert_neg 0.0081 (typical), 0.0003 (slow) and 0.0081 (fast), wake 4.86 us and budget 279.5
+uA were met. convert_pos was 0.0159, 0.0081 and 0.0238 (fast, missed). Each 278 us run took
+1,748 to 2,053 s with eight runs at once. follow was stopped at 20 minutes. The table below is
+from the earlier run it names, and `signoff/pending` holds the newer figures of every missed row.
+
 The figures below are from the CI run of commit c0717e1 (2026-12-22, clean clone, empty HOME,
 89 minutes on 8 cores), unless a row names another run. Whole-circuit rows simulate the first
 integrator from its extracted layout and every other block from its schematic. Convergence says whether `make convergence` passed for
