@@ -40,16 +40,6 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.
 cw y vss 1f
 .ends nand2
 
-.subckt nand3 a b c y vdd vss
-xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
-cw y vss 1f
-.ends nand3
-
 * Series pfets doubled for unit pull-up
 .subckt nor2 a b y vdd vss
 xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -81,26 +71,21 @@ xp4 y d m3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.5
 cw y vss 1f
 .ends nor4
 
-* y = not (a and b or c)
-.subckt aoi21 a b c y vdd vss
-xn1 y a m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xn2 m b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Five-input nor for a request, whose rising edge is not critical: five pfets of 4/0.25 in
+* series pull up about as a 0.8 um pfet
+.subckt nor5 a b c d e y vdd vss
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xp1 k a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xp2 k b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xp3 y c k vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn4 y d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xn5 y e vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp3 m3 c m2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp4 m4 d m3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp5 y e m4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
 cw y vss 1f
-.ends aoi21
-
-* Set-reset latch of two nand gates, both inputs active low; set wins when both are low
-.subckt nlatch sb rb q qb vdd vss
-x1 sb qb q vdd vss nand2
-x2 rb q qb vdd vss nand2
-* 10 fF on each state node, so the gates it drives cannot couple it over, in silicon or within
-* one step of the solver
-xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-.ends nlatch
+.ends nor5
 
 * Ramp timer: expires 100 ns after runb falls at the sequencer's 2 uA, clears at once when it rises
 .subckt tmr runb exp expb vbp vdd vss
@@ -119,9 +104,9 @@ xfb n expb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1
 x2 expb exp vdd vss inv
 .ends tmr
 
-* Ramp timer as tmr, with its ramp held at zero by off, for a timer whose run input is low in
-* reset while its bias is off
-.subckt tmro runb exp expb vbp off vdd vss
+* Ramp timer as tmr with its active-low output only, and its ramp held at zero by off, for a
+* timer whose run input is low in reset while its bias is off
+.subckt tmrb runb expb vbp off vdd vss
 xps s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpsw n runb s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xndis n runb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -131,8 +116,7 @@ cw n vss 3f
 xn1 expb n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xp1 expb n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xfb n expb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-x2 expb exp vdd vss inv
-.ends tmro
+.ends tmrb
 
 * Ramp timer as tmr, about 240 ns
 .subckt tmrl runb exp expb vbp vdd vss
@@ -199,28 +183,9 @@ xlag a k kb vdd vss lagf
 xdrv k y yb vdd vss drv2s
 .ends drv2sl
 
-* Set-reset latch of two nor gates; reset wins when both are high
-.subckt latch s r q qb vdd vss
-x1 r qb q vdd vss nor2
-x2 s q qb vdd vss nor2
-* 10 fF on each state node, so the gates it drives cannot couple it over, in silicon or within
-* one step of the solver
-xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-.ends latch
-
-* Set-reset latch with two reset inputs; reset wins
-.subckt latch2 s r1 r2 q qb vdd vss
-x1 r1 r2 qb q vdd vss nor3
-x2 s q qb vdd vss nor2
-* 10 fF on each state node, so the gates it drives cannot couple it over, in silicon or within
-* one step of the solver
-xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-.ends latch2
-
-* Two-way mutual exclusion element with metastability filter
-.subckt mutex r1 r2 g1 g2 vdd vss
+* Two-way mutual exclusion element with metastability filter; g1b and g2b are the grants
+* active low
+.subckt mutex r1 r2 g1 g2 g1b g2b vdd vss
 x1 r1 n2 n1 vdd vss nand2
 x2 r2 n1 n2 vdd vss nand2
 * Extra load on n2 breaks a tie toward r1. Both requests can rise in one solver step, and a
@@ -231,8 +196,25 @@ xp1 f1 n1 n2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2
 xn1 f1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xp2 f2 n2 n1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xn2 f2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xb1 f1 f1b vdd vss inv
-xb2 f1b g1 vdd vss inv
-xb3 f2 f2b vdd vss inv
-xb4 f2b g2 vdd vss inv
+xb1 f1 g1b vdd vss inv
+xb2 g1b g1 vdd vss inv
+xb3 f2 g2b vdd vss inv
+xb4 g2b g2 vdd vss inv
 .ends mutex
+
+* State keeper of a set-reset latch. The latch's set devices pull the state node s low and its
+* clear devices pull it high, both outside this cell; q is the latch output, the complement of s.
+* Only a long-channel keeper holds s, against 20 fF, so within a 2 ns step the keeper moves at
+* most 8 fC of the 37 fC that a swing needs: no step of the solver can swap the latch while
+* its set and clear devices are off. Set and clear stacks of 50 uA and more overcome the keeper
+* and swing s in under 1 ns.
+.subckt keeper s q vdd vss
+* output inverter, unit size
+xn q s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp q s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* weak keeper: 3.3 to 3.5 uA (nfet) and 2.0 to 3.8 uA (pfet) over the three corners
+xkn s q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xkp s q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* 20 fF on the state node
+xc s vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+.ends keeper

@@ -1,100 +1,99 @@
 * Nenro sequencer
+*
+* Every state is held in a keeper latch (gates.spice, keeper): a 20 fF state node that only a
+* weak keeper holds, set low by an nfet stack and cleared high by a pfet stack. Each latch's
+* set and clear stacks are gated by complementary signals or by conditions that exclude each
+* other, so no latch sees both at once, and no step of the solver can swap one while both are
+* off. Stack devices: nfets 1 to 1.5/0.15 (190 to 420 uA), pfets 1 to 2/0.25 (57 to 116 uA),
+* each at least 15 times the keeper.
 
-* One channel: capture, pair hold, request, transfer and retrack
-.subckt pg_channel c rin vbp g wexp clr bit rb_other busy q x d db rb xs
+* One channel: capture, pair hold, request and retrack
+.subckt pg_channel c rin rinn vbp g gb wexp strobe clrb bit rb_other xs_other q db rb xs xsb
 + tt_pk tt_pk_b tb_pk tb_pk_b tt_tr tt_tr_b tb_tr tb_tr_b xf xf_b xfp xfp_b xfn xfn_b vdd vss
 
 xcb c cb vdd vss inv
 
-* Blank for 240 ns after each peak capture and 100 ns after each retrack. Each blank has its
-* own timer that starts from zero, so a capture right at the end of a blank still gets a whole
-* blank. The longer one covers the kick of the peak capture at the fast corner, where 100 ns
-* shrinks to 65 ns.
+* Retrack and arm (state node rts_b, low while retracking). Set in reset, and at the retrack
+* timer once this channel's transfer switches are open, if the pair was used, or if the channel
+* has transferred in this cycle while the other channel holds no pair (the pair is dropped).
+* Cleared once the blank after the retrack has passed and the comparator is high, so the next
+* peak is always taken on a falling edge.
+xts0 rts_b rin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xts1 rts_b bexp t1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xts2 t1 xsb t2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xts3 t2 u vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xts4 t2 d t3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xts5 t3 rb_other vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* two pfets in series, each twice unit
+xtc1 rts_b settledb t4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtc2 t4 cb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xkt rts_b rt vdd vss keeper
+* Blank of 100 ns from the retrack, timed while the peak latch is clear, so the arm that ends
+* the retrack does not also end the blank; its ramp is held at zero in reset, while the bias
+* is off
+xtsettled p settledb vbp rin vdd vss tmrb
+
+* Peak capture (state node pb): set when the comparator falls while armed, cleared by the
+* retrack. Set and clear are gated by the same node, so they never meet.
+xps1 pb cb p1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xps2 p1 rts_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpc pb rts_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkp pb p vdd vss keeper
+* blank of 240 ns from the peak capture; it covers the capture's kick at the fast corner
 xtheld pb held heldb vbp vdd vss tmrl
-xtsettled p settled settledb vbp rin vdd vss tmro
 
-* Arm once the comparator is high after the blank, so a peak is always taken on a falling edge.
-* The arm clears once the peak has been held for its blank, so no step of the solver can clear
-* it first.
-xseta cb settledb p seta vdd vss nor3
-xla seta held rin arm armb vdd vss latch2
-
-* peak capture
-xsetp c armb settledb setp vdd vss nor3
-xlp setp rt rin p pb vdd vss latch2
-
-* trough capture, once the peak has been held through its blank; the pair clears with the peak
-xsetr c p held setrb vdd vss nand3
-xlr setrb p r rb vdd vss nlatch
-
-* retrack timer from the trough capture
+* Trough capture (state node rb): set when the comparator rises after the peak's blank,
+* cleared by the retrack
+xrs1 rb c r1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xrs2 r1 held r2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xrs3 r2 rts_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xrc rb rts_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkr rb r vdd vss keeper
+* retrack timer from the trough capture, about 240 ns
 xtrt rb bexp bexpb vbp vdd vss tmrl
 
-* Pair used, from a few nanoseconds into the transfer until the blank after its retrack ends.
-* Set late, so the request holds the grant until the transfer latch has settled.
-xlu xd settled u ub vdd vss latch
+* Transferred in this cycle (state node db): set as the transfer timer expires under this
+* channel's grant, cleared a few nanoseconds into the strobe and in reset. The grant lasts
+* while the request does, and the request falls through this latch, so the grant that gates
+* its set stack ends only after it has set.
+xds1 db wexp d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xds2 d1 g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdc1 db clrb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdc2 db rinn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkd db d vdd vss keeper
 
-* Transferred in this cycle. Set from the transfer line behind its lag cell, which no solver
-* step can raise before a grant has been held for 3 ns; the decision gate sees xs rise first.
-xld xd clr rin d db vdd vss latch2
+* Pair used (state node ub): set once the done latch has set, while this channel's transfer
+* line is still held, so only the pair that was transferred is marked; cleared once the
+* retrack has raised the trough bottom-plate line, which blocks the request from then on
+xus1 ub d u1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xus2 u1 xs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xuc ub tb_tr_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xku ub u vdd vss keeper
 
-* request, while the other channel is idle and no strobe runs
-xq rb u d busy q vdd vss nor4
+* Request once a new pair is held and its trough bottom-plate line has fallen, so the
+* transfer closes only after the input switch has opened, while the channel has not
+* transferred in this cycle and the pair is unused, and neither the other channel's transfer
+* line nor a strobe is up. No term depends on this channel's own grant, so the request cannot
+* end a grant before the done latch has set.
+xq tb_tr d u xs_other strobe q vdd vss nor5
 
-* transfer from the grant until the shared timer expires
-xlx g wexp rin x xb vdd vss latch2
+* Transfer line held a few nanoseconds after the grant ends, so the other channel's request
+* waits until this channel's transfer switches are open and the transfer timer has cleared
+xxs g xs xsb vdd vss lagf
 
-* Transfer switches close a few nanoseconds after the grant, so the integrators' reset and
-* the other channel's transfer switches are open first.
-xxd x xd xdb vdd vss lagr
+* feedback pair polarity during the transfer
+xxfp g bit xfpb vdd vss nand2
+xxfn gb bit xfni vdd vss nor2
 
-* transfer line held a few nanoseconds, so no switch closes onto a transfer still opening
-xxs x xs xsb vdd vss lagf
-
-* Retrack at the timer once the own transfer is over, or drop a pair that would wait on a
-* channel with nothing under way. The retrack holds through the blank that follows it, so
-* no step of the solver can end it before the peak latch has cleared.
-xkeep d rb_other u keepb vdd vss aoi21
-xsetrt bexpb xs keepb setrt vdd vss nor3
-xlrt setrt settled rt rtb vdd vss latch
-
-* feedback pair polarity
-xxfp xd bit xfpb vdd vss nand2
-xxfn xdb bit xfni vdd vss nor2
-
-* line drivers
+* line drivers; the bottom-plate lines open a few nanoseconds after the top-plate lines
 xdttpk pb tt_pk tt_pk_b vdd vss drv2s
 xdtbpk pb tb_pk tb_pk_b vdd vss drv2sl
 xdtttr rb tt_tr tt_tr_b vdd vss drv2s
 xdtbtr rb tb_tr tb_tr_b vdd vss drv2sl
-xdxf xd xf xf_b vdd vss drv2
+xdxf g xf xf_b vdd vss drv2
 xdxfp xfpb xfp_b xfp vdd vss drv2
 xdxfn xfni xfn xfn_b vdd vss drv2
 .ends pg_channel
-
-* Toggle of two clocked transmission-gate latches, the master open while mclk is high and the
-* slave while sclk is high; the two clocks never overlap
-.subckt toggle mclk mclkb sclk sclkb q qb vdd vss
-
-* master takes the inverse of q
-xm1n qb mclk ma vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xm1p qb mclkb ma vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xm2 ma mb vdd vss inv
-xm3 mb mk vdd vss inv
-xm4n mk mclkb ma vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xm4p mk mclk ma vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* storage nodes held as the latches' are
-xcma ma vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-
-* slave passes it on
-xs1n mk sclk q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xs1p mk sclkb q vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xs2 q qb vdd vss inv
-xs3 qb qk vdd vss inv
-xs4n qk sclkb q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xs4p qk sclk q vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-.ends toggle
 
 .subckt phase_generator c1 c2 pd ready ib_seq bit strobe
 + tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b
@@ -102,83 +101,91 @@ xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 + chop_d chop_d_b chop_x chop_x_b rst rst_b cm_ph1 cm_ph2 tt_s2 tt_s2_b tb_s2 tb_s2_b xf_s2 xf_s2_b
 + dec rst_q vdd vss
 
-* reset while powered down or while the bias is not ready
-xreadyb ready readyb vdd vss inv
-xrinn pd readyb rinn vdd vss nor2
-xrin rinn rin vdd vss inv
-xrq rinn rst_q vdd vss inv
+* Reset (rst_q, also the quantizer's) while powered down or while the bias is not ready
+xpdb pd pdb vdd vss inv
+xrin pdb ready rst_q vdd vss nand2
+xrinn rst_q rinn vdd vss inv
 
 * timer bias; long devices match the timers' sources
 xdiode ib_seq ib_seq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* hold the bias lines off when powered down
-xpdb pd pdb vdd vss inv
+* hold the bias line off when powered down
 xoffp ib_seq pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * wire load
 cwp ib_seq vss 10f
 
 * channels
-xch1 c1 rin ib_seq g1 wexp clr bit rb2 busy1 q1 x1 d1 db1 rb1 xs1
+xch1 c1 rst_q rinn ib_seq g1 g1b wexp strobe clrb bit rb2 xs2 q1 db1 rb1 xs1 xs1b
 + tt_pk1 tt_pk1_b tb_pk1 tb_pk1_b tt_tr1 tt_tr1_b tb_tr1 tb_tr1_b xf1 xf1_b xfp1 xfp1_b xfn1 xfn1_b
 + vdd vss pg_channel
-xch2 c2 rin ib_seq g2 wexp clr bit rb1 busy2 q2 x2 d2 db2 rb2 xs2
+xch2 c2 rst_q rinn ib_seq g2 g2b wexp strobe clrb bit rb1 xs1 q2 db2 rb2 xs2 xs2b
 + tt_pk2 tt_pk2_b tb_pk2 tb_pk2_b tt_tr2 tt_tr2_b tb_tr2 tb_tr2_b xf2 xf2_b xfp2 xfp2_b xfn2 xfn2_b
 + vdd vss pg_channel
 
-* one transfer at a time
-xmutex q1 q2 g1 g2 vdd vss mutex
+* one transfer at a time; a grant lasts while its request does, so until the granted channel's
+* done latch has set
+xmutex q1 q2 g1 g2 g1b g2b vdd vss mutex
 
-* Transfer timer, held through the gap after a transfer, so the transfer latch stays cleared
-* until it has settled.
-xxnone xs1 xs2 xnone vdd vss nor2
+* Transfer timer, 100 ns from a grant, cleared as soon as no grant is up; the next grant waits
+* for the transfer line's lag of a few nanoseconds, against the timer's 1 ns to clear
+xxnone g1 g2 xnone vdd vss nor2
 xtw xnone wexp wexpb ib_seq vdd vss tmr
 
-* Each channel's request waits for the other's transfer and its gap, for the strobe, and for
-* the transfer timer to clear, so a grant never meets a transfer latch still held in reset.
-xidle1 xs2 strobe wexp idle1 vdd vss nor3
-xbusy1 idle1 busy1 vdd vss inv
-xidle2 xs1 strobe wexp idle2 vdd vss nor3
-xbusy2 idle2 busy2 vdd vss inv
-xfree xs1 xs2 strobe freen vdd vss nor3
-xfreeb freen freeb vdd vss inv
-
-* decide once both channels have transferred and the last gap is over
+* decide once both channels have transferred and both transfer lines have fallen
 xdec db1 db2 xs1 xs2 dec vdd vss nor4
 
-* cycle ends a few nanoseconds into the strobe, which then lasts until the quantizer resets
+* the cycle ends a few nanoseconds into the strobe, which then lasts until the quantizer resets
 xclr strobe clr clrb vdd vss lagr
 
-* integrators leave reset at the first transfer
-xlrun freeb rin run runb vdd vss latch
-xdrst runb rst rst_b vdd vss drv2
+* integrators held in reset with the sequencer
+xdrst rst_q rst rst_b vdd vss drv2
 
-* Chopper toggles once a decision: the master takes the new state while the decision runs,
-* the slave passes it on from a few nanoseconds into the strobe. Its lines never overlap.
+* Chopper toggle of two keeper latches: m takes the inverse of the chopper state while the
+* decision runs and before the strobe, and the state (node chs_b) takes m from a few
+* nanoseconds into the strobe. The two windows never overlap. The state clears in reset, and m
+* follows it at the first decision.
 xdecb dec decb vdd vss inv
 xmopen decb strobe mopen vdd vss nor2
 xmopenb mopen mopenb vdd vss inv
-xtog mopen mopenb clr clrb chq chqb vdd vss toggle
+xms1 mb mopen m1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xms2 m1 chs_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmc1 mb mopenb m2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmc2 m2 chs_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xkm mb m vdd vss keeper
+xss1 chs_b clr s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss2 s1 m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsc1 chs_b clrb s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsc2 s2 m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsc3 chs_b rinn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xks chs_b chq vdd vss keeper
+* chopper lines break before make
 xchd chq chop_x chdi vdd vss nor2
-xchx chqb chop_d chxi vdd vss nor2
+xchx chs_b chop_d chxi vdd vss nor2
 xdchd chdi chop_d chop_d_b vdd vss drv2
 xdchx chxi chop_x chop_x_b vdd vss drv2
 
-* second integrator transfers for one timer period from the strobe
-xlw2 strobe w2exp rin ws2 ws2b vdd vss latch2
-* timer held through the gap after the transfer, as the first integrator's
-xtw2 ws2sb w2exp w2expb ib_seq vdd vss tmr
+* Second integrator's transfer (state node ws2b): from the strobe until the first transfer of
+* the first integrator in the next cycle ends (as the transfer timer expires), at least 100 ns.
+* Also set in reset, where it empties the sampling pair into the shorted integrator.
+xws1 ws2b strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xws2 ws2b rst_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xwc1 ws2b wexpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xkw ws2b ws2 vdd vss keeper
 xdxs2 ws2 xf_s2 xf_s2_b vdd vss drv2
-xws2s ws2 ws2s ws2sb vdd vss lagf
 
-* second integrator samples y1 from the end of its transfer, once the first is idle, until the
-* decision
-xsetc ws2s freeb dec setc vdd vss nor3
-xlconn setc dec conn connb vdd vss latch
+* Second integrator samples y1 (state node connb) from the end of its transfer, once both
+* transfer lines of the first have fallen, until the decision
+xcs1 connb ws2b c1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcs2 c1n xs1b c2n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcs3 c2n xs2b c3n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcs4 c3n decb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcc1 connb decb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcc2 connb rinn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkc connb conn vdd vss keeper
 xdtts2 conn tt_s2 tt_s2_b vdd vss drv2
 xdtbs2 conn tb_s2 tb_s2_b vdd vss drv2l
 
-* common-mode feedback phases: ph1 during the second transfer and in reset, never overlapping ph2
-xcmx ws2 runb cmx vdd vss nor2
-xcmxb cmx cmxb vdd vss inv
-xcm1 cmx cm_ph2 cm_ph1 vdd vss nor2
-xcm2 cmxb cm_ph1 cm_ph2 vdd vss nor2
+* common-mode feedback phases: ph1 during the second transfer (and so in reset), never
+* overlapping ph2
+xcm1 ws2b cm_ph2 cm_ph1 vdd vss nor2
+xcm2 ws2 cm_ph1 cm_ph2 vdd vss nor2
 .ends phase_generator
