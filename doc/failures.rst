@@ -238,10 +238,59 @@ Done and pair-used latches cleared as the transfer ended
    ``convert_short`` with the extracted first integrator made 40 decisions with one
    transfer of each channel in each at typical, slow and fast (sampled_tm_error 0.0062,
    0.0056 and 0.0084). It also took about 1.25 times as long (1,187 to 1,223 s against 845
-   to 1,054 s for the same runs with the present latches, eight runs at once), which would
-   put the 278 us slow Convert run near two hours, so it is not merged yet. A 4 ns step
-   cap saved only 4 to 6 % with it (1,117 and 1,148 s at fast and slow), because switching
-   events, not the cap, set most steps.
+   to 1,054 s for the same runs with the latches of the time, eight runs at once), which
+   would have put the 278 us slow Convert run near two hours, so it was not merged then. A
+   4 ns step cap saved only 4 to 6 % with it (1,117 and 1,148 s at fast and slow), because
+   switching events, not the cap, set most steps. Fix: the sequencer was rebuilt on keeper
+   latches with 298 MOSFETs of logic against 477 (the four entries below record what its
+   first cuts did wrong). Its ``convert_short`` runs took 5.2 to 6.3 minutes with six to
+   seven runs at once (2026-12-22), against 5.2 minutes for the earlier sequencer beside
+   them.
+
+Request ended the grant before the done latch set
+   The first cut of the keeper-latch sequencer let the transfer timer drop the granted
+   channel's own request, so that the grant ended as the timer expired. In the sequencer
+   bench at typical (2 ns cap) ten decisions followed two or three transfers of one channel:
+   in one step the timer expired, the request and the grant fell, and the done latch, whose
+   set stack needs the timer and the grant together, saw neither at either end of the step
+   and never set. A second cut blocked the request on the timer only while the channel held
+   no grant; that made a loop through the grant with two consistent states once the timer
+   or the pair-used latch was up, and the solver took the one without a grant (one bad
+   decision at typical). Fix: no term of a request depends on its own grant. The request
+   falls through the done latch alone, so the grant, which gates the done latch's set
+   stack, ends only after that latch has switched; each channel's transfer line is held a
+   few nanoseconds by a lag cell, and the other channel's request waits for it, which also
+   gives the shared timer its 1 ns to clear.
+
+Blank after a retrack ended by its own retrack latch
+   The blank timer after a retrack first ran from the retrack latch's state node. At the
+   fast corner the latch began to clear at the blank's end, the node's first few hundred
+   millivolts reset the timer, the clear stopped, and the keeper pulled the latch back: the
+   latch and the timer oscillated with a period of about 100 ns, and six of 26 decisions in
+   the sequencer bench missed a channel (the channel lost every other pair). Fix: the blank
+   is timed from the peak latch, which the retrack clears and the next peak sets, so ending
+   the retrack does not end the blank.
+
+Transfer closed before the bottom plate opened
+   With the transfer switches driven from the grant without the earlier 2.4 ns lag cell,
+   the transfer of a channel that had no wait began in the same nanosecond as its trough
+   top plate opened, while its bottom-plate switch still tied the capacitor to the input. In
+   ``convert_short`` at typical the large channel's input pair then read 0.434 V and its
+   feedback pair 0.420 V against 0.460 V for both with the earlier sequencer, and the
+   sampled TM fell to 0.559 (0.576 before). Fix: the request waits for the trough
+   bottom-plate line itself to fall. The same run then read a sampled TM of 0.5741
+   (sampled_tm_error 0.0041).
+
+Retrack cleared the pair-used latch before the request was blocked
+   With the request taken from the trough bottom-plate line, the retrack cleared the
+   pair-used latch about 1 ns before its driver raised that line, and in that nanosecond the
+   request rose again: thirteen of 37 decisions in the sequencer bench at fast, and one at
+   typical, followed a second, 0.3 ns transfer of the same pair. Fix: the pair-used latch
+   clears only once the bottom-plate line is back up. The sequencer bench was then clean at
+   typical, slow and fast (bad_cycles 0, 37 decisions), and ``convert_short`` (40 decisions,
+   extracted first integrator) made one transfer of each channel in every decision at
+   typical, slow and fast, with sampled_tm_error 0.0041, 0.0064 and 0.0021 and sample_skew
+   2.16, 1.83 and 2.60 ns (2026-12-22, commit 731775b).
 
 Production settings not converged
    ``make convergence`` first ran at the convert_pos operating point at typical (commit

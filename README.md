@@ -269,53 +269,65 @@ is made by `doc/plot_convert.py` from a Convert run's `whole.txt` (it needs matp
 
 The sequencer (`phase_generator`) turns the two comparator outputs into the switch lines, and
 line drivers give every line both polarities, so each switch is two devices. Each channel
-takes a peak when its comparator falls after it has been high since the last blank, and a
-trough when the comparator rises with the peak held through its blank. The top-plate line
-opens at once and the bottom-plate line a few nanoseconds later, through a driver whose
-falling edge is delayed. A complete pair requests a transfer. A mutex grants one channel at a
-time while the other channel is idle and no strobe runs; a channel that has already
-transferred in the current cycle waits for the decision. A transfer lasts one period of a
-shared ramp timer, and its switches close about 2.5 ns after the grant, so the integrators'
-reset and the other channel's transfer switches have opened first.
+takes a peak when its comparator falls once it has been armed, and a trough when the
+comparator rises with the peak held through its blank. The top-plate line opens at once and
+the bottom-plate line a few nanoseconds later, through a driver whose falling edge is
+delayed. A complete pair requests a transfer once its trough bottom-plate line has fallen. A
+mutex grants one channel at a time; a request waits while the other channel's transfer line
+or a strobe is up, and a channel that has already transferred in the current cycle waits for
+the decision. A transfer lasts one period of a shared ramp timer. The integrators are held in
+reset with the sequencer.
 
 Each channel retracks a fixed time after its own trough capture, from a ramp timer that
-starts at the capture, or at the end of its own transfer if that comes later, so that both
-channels retrack at the same phase of their own input whichever waited. A pair that would
-wait on a channel with nothing under way is dropped at the same point. Each peak capture
-starts a blank from a long timer of its own and each retrack one from a short timer, so the
-kick of a capture or a retrack through the differentiator is never taken for an edge. When
-both channels have
-transferred, dec starts the quantizer. The strobe ends the cycle a few nanoseconds in; the
-chopper's master latch takes the new state while the decision runs and its slave passes it
-on then, and the second integrator transfers for one timer period. Its sampling pair
-reconnects to y1 after its own transfer, once the first integrator is idle.
+starts at the capture, or once its own transfer line has fallen if that comes later, so that
+both channels retrack at the same phase of their own input whichever waited. A pair that
+would wait on a channel with nothing under way is dropped at the same point. Each peak
+capture starts a blank from a long timer of its own, and each retrack one from a short timer
+that runs while the peak latch is clear; a channel is armed again only once that blank has
+passed and its comparator is high, so the kick of a capture or a retrack through the
+differentiator is never taken for an edge. When both channels have transferred and both
+transfer lines have fallen, dec starts the quantizer. The strobe ends the cycle a few
+nanoseconds in; the chopper's first latch takes the new state while the decision runs and
+its second latch takes it from then, and the second integrator transfers from the strobe
+until the first transfer of the next cycle ends. Its sampling pair reconnects to y1 after its
+own transfer, once both transfer lines of the first integrator have fallen.
 
 | Interval | Made by | At typical |
 |---|---|---|
 | trough capture to retrack | the long ramp timer (tmrl) | 235 ns |
 | blank after a peak capture | a long ramp timer of its own | as the retrack timer |
 | transfer | the short ramp timer (tmr), shared | 86 ns |
-| blank after a retrack | a short ramp timer of its own | as the transfer timer |
-| grant to transfer switches closed | a rising-edge lag cell (lagr) | 2.4 ns |
-| end of a transfer to the next grant | a falling-edge lag cell (lagf) | 4.4 ns |
+| blank after a retrack | a short ramp timer of its own (tmrb) | as the transfer timer |
+| trough capture to transfer switches closed | the trough bottom-plate line's lag, the request and the mutex | a few ns |
+| end of a transfer to the next grant | a falling-edge lag cell (lagf) on each transfer line | a few ns |
 | dec to strobe | the quantizer's decide chain, the StrongARM, its decision latch and strobe delay | up to 44 ns at slow |
 | bit to strobe | the quantizer's strobe delay | at least 5.5 ns |
 
-The timer and lag-cell figures were read from a 22 us whole-circuit run at typical
-(schematic); the quantizer's from its own bench (`signoff sim signoff/nenro.toml quantizer`,
-2026-12-22, every corner). The blanks were then made by one symmetric delay and are not read here.
+The timer figures were read from a 22 us whole-circuit run at typical (schematic) of the
+earlier sequencer, whose timers are the same cells; the quantizer's from its own bench
+(`signoff sim signoff/nenro.toml quantizer`, 2026-12-22, every corner). The lag figures of
+this sequencer were not read out.
 
-Every loop in which a latch's output ends its own set or clear input runs through a node that
-one step of the solver cannot move: a ramp timer, a blank timer, or a lag cell of a few
-nanoseconds. Each latch carries 10 fF on its state nodes, and the decks damp the trapezoidal
-rule (xmu = 0.4). The done latch is set from the transfer line behind its lag cell, so no
-step can set it before a grant has been held for 3 ns, and the mutex carries about 2 fF more
-on one side, so two requests that rise in the same step are granted to the first channel. `doc/failures.rst` records the runs that showed why each is needed.
+Every state is held in a keeper latch (`keeper` in `design/gates.spice`): a 20 fF state
+node that only a long-channel keeper of 2 to 4 uA holds, set low by an nfet stack and
+cleared high by a pfet stack of at least 57 uA. Within a 2 ns step the keeper moves at most
+8 fC of the 37 fC that a swing needs, so no step of the solver can swap a latch while its set
+and clear devices are off, which is how the latches of the earlier sequencer failed. Each
+latch's set and clear are gated by complementary signals or by conditions that exclude each
+other. Every condition that sets or clears a latch stays true until that latch's own output
+has switched: the done latch is set by the transfer timer under the grant, and the grant
+ends only through the request that the done latch drops; the blank after a retrack is timed
+from the peak latch, not from the retrack latch that it ends; the pair-used latch clears
+only after the retrack has raised the bottom-plate line that blocks the request. The
+decks still damp the trapezoidal rule (xmu = 0.4), and the mutex carries about 2 fF more on
+one side, so two requests that rise in the same step are granted to the first channel.
+`doc/failures.rst` records the runs that showed why each is needed.
 
-The sequencer has 477 MOSFETs in its logic and 171 in its 24 line drivers, against the plan's
-300 besides the drivers; the first circuit's had 564 and 16, with an inverter inside every
-switch instead. The logic is over budget because every handshake runs through a timer or a
-lag cell of its own, and each channel has seven latches, three timers and two lag cells.
+The sequencer has 298 MOSFETs in its logic and 171 in its 24 line drivers (counted by
+expanding `design/phase_generator.spice` with the cells of `design/gates.spice`; the lag
+cells inside the bottom-plate drivers count as drivers), against the plan's 300 besides the
+drivers. The earlier sequencer had 477 in its logic; each channel now has five keeper
+latches, three timers and one lag cell.
 
 ## References
 
