@@ -206,19 +206,15 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
    * - 23
      - The sequencer's order depends on the step.
      - serious
-     - The sequencer is redesigned so that no latch's set or clear can be ended by its own
-       effect within one solver step: every such loop runs through a ramp timer or a lag
-       cell, and each request waits for the transfer timer to clear.
-     - The sequencer bench with deleted and added edges is clean at typical, slow and fast and
-       at ff, 1.7 V, 85 C, where the first sequencer failed. The decisions that did not follow
-       one transfer of each channel were traced in 47 us runs at slow to steps in which the
-       solver set or cleared a latch with no input active (``doc/failures.rst``). The done
-       latch is now set behind a lag cell and the mutex breaks a tie toward the first channel;
-       latches with weak keepers (branch ``latch``) removed the rest in ``convert_short`` at
-       typical, slow and fast, but are not merged because they make the runs 1.25 times
-       longer. In the CI run of commit 998949f convert_neg at fast still held one such
-       decision. With the weak-keeper latches a 4 ns cap saved only 4 to 6 % of the run
-       time. ``make cap-check`` has given way to ``make convergence`` (finding 24).
+     - The sequencer is rebuilt on keeper latches: each state node is held only by a keeper of
+       2 to 4 uA into 20 fF, so no step can swap it, and every condition that sets or clears a
+       latch stays true until that latch's own output has switched (README, Sequencer).
+     - The sequencer bench with deleted and added edges is clean at typical, slow and fast
+       (``signoff sim ... sequencer``, 2026-12-22, commit 731775b), as is ``convert_short``
+       (40 decisions, extracted first integrator) at the three corners. In the CI run of
+       commit 32ca361 every Convert run at every corner held one transfer of each channel in
+       every decision (transfers_per_decision 0). The first cuts of the rebuilt sequencer
+       failed in ways this bench caught; they are in ``doc/failures.rst``.
    * - 24
      - No whole-circuit figure had been checked for convergence in the step, and device bypass
        spoils finer steps: with it on, gear runs down to a 0.0625 ns cap disagree by up to
@@ -237,13 +233,11 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - serious
      - Bypass off tried first; latches whose keeper a step cannot overdrive where it does
        not cure.
-     - Open. Bypass off was tried first: ``convert_short`` (40 decisions, extracted first
-       integrator) with bypass off still made one decision after a missed request at slow
-       (transfers_per_decision 1) and none at fast, as an earlier 47 us run had found, and the
-       278 us runs with bypass off did not finish in 110 minutes beside seven other runs. The
-       latches with weak keepers that removed every such decision on the branch ``latch``
-       are not rebuilt yet; rows ``pos_transfers_per_decision`` and
-       ``neg_transfers_per_decision`` stay in ``signoff/pending``.
+     - Bypass off did not cure: ``convert_short`` (40 decisions, extracted first integrator)
+       with bypass off still made one decision after a missed request at slow, and the 278 us
+       runs with bypass off did not finish in 110 minutes beside seven other runs. The
+       sequencer is now built on keeper latches (finding 23). In the CI run of commit 32ca361
+       transfers_per_decision was 0 in convert_pos and convert_neg at typical, slow and fast.
    * - 26
      - Four of six Convert runs were stopped at 110 minutes in CI, and follow has never run
        whole there.

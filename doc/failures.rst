@@ -355,6 +355,28 @@ Gear with a tight charge tolerance, at coarser caps
    not the cap. Not fixed: the production settings stay as they were until the check is run
    again on the present circuit.
 
+Production settings not converged with the keeper-latch sequencer
+   With latches that no step can swap, the production settings (trapezoidal, xmu = 0.4,
+   bypass on, 2 ns cap) still miss their own halving. Runs of 2026-12-22 on commit 731775b
+   (the circuit of commit 32ca361), the first 16 us or 28 us of each point, openings after
+   4 us, compared with ``nenro.convergence``: at 1 ns the sampled TM moved by 0.0011
+   (convert_pos, typical), 0.0036 (convert_pos, slow) and 0.0038 (follow, slow), the y1
+   residual by up to 4.1 mV (follow, typical), and follow's second channel opened 4.8 to
+   5.6 ns earlier at typical and slow; only convert_neg at fast passed. Against the gear
+   reference (which passed its own halving at convert_pos, typical and slow) the production
+   settings opened both channels 0.7 to 1.3 ns early and read the sampled TM within 0.00002
+   and 0.00087, but the residual 1.8 and 0.7 mV away. Attempts at convert_pos and follow at
+   typical, each against the same reference: bypass off at the 2 ns cap removed follow's
+   5 ns shift (0.05 ns against its halving) and cost 3 to 5 % more Newton iterations but
+   1.4 to 1.6 times the wall time, and read the sampled TM 0.00073 from its halving and
+   0.00093 from the reference, the residual 0.25 mV from the reference; bypass off at a 1 ns
+   cap passed against the reference at convert_pos (0.08 ns skew, 0.0002 of TM, 0.145 mV)
+   but missed its own halving (0.77 mV of residual, and 0.0017 of TM at follow). Not fixed:
+   no setting tried passes both comparisons, and the trapezoidal rule at 0.5 ns moves away
+   from the reference, as it did with the earlier sequencer. The reference was not run at
+   convert_neg, follow or the fast corner, so ``make convergence`` has not been run whole
+   on this circuit; the runs' table is in the README.
+
 Detector with a large input pair, not taken
    A detector with a 14/14 um first pair, its reference gate on a twin of the
    differentiator network, a 20 kOhm differentiator resistor and long bias mirrors met the
@@ -517,16 +539,31 @@ Rows missed after three attempts
 These rows stay in ``signoff/pending`` with their best figures. Each is listed with the
 entries above that record its attempts.
 
-pos_transfers_per_decision, neg_transfers_per_decision and the transfer_tm_error rows
-   Every decision that does not follow one transfer of each channel was traced to a step in
-   which the solver set or cleared a sequencer latch with no input of that latch active.
-   Attempts: requests that wait for the transfer timer ("Grant met a transfer latch still
-   held in reset"), the done latch set behind a lag cell ("Done latch set in the trough
-   capture's step"), and a tighter step control or latches with weak keepers ("Done and
-   pair-used latches cleared as the transfer ended"), which remove the fault at 1.25 to 2.13
-   times the run time. The
-   transfer error rows miss only through these decisions: wherever every decision follows
-   one transfer of each channel, the replayed loop gives the circuit's own mean.
+pos_transfer_tm_error and neg_transfer_tm_error
+   The decisions that did not follow one transfer of each channel, traced to steps that
+   swapped a sequencer latch, are gone with the keeper-latch sequencer ("Done and pair-used
+   latches cleared as the transfer ended" and the entries after it): in the CI run of commit
+   32ca361 every Convert run held one transfer of each channel in every decision. The
+   transfer rows still miss by one decision in 256 (0.0078) at most corners, with every
+   decision right in count: the circuit's y1 and the ideal loop replayed with its own
+   sampled values part by a fraction of a step, and once a decision near the threshold
+   differs the two bitstreams' end states are unrelated (plan, Simulation time). Attempts:
+   the three recorded under "Done latch set in the trough capture's step", "Done and
+   pair-used latches cleared as the transfer ended" and the rebuilt sequencer. The plan's
+   agree bench over 256 decisions, with the replay difference beside it, is the test that
+   tells a transfer error from this end-state term.
+
+convert_pos at slow and follow at typical
+   In the CI run of commit 32ca361 convert_pos read 0.02375 at slow and follow 0.02375 at
+   typical against 0.02; the other corners read 0.0159 and 0.0003 to 0.0159. The mean of
+   256 decisions moves in steps of 1/128 (0.0078). At convert_pos, slow, the sampled values
+   read 0.0062 above TM, the ideal loop replayed with them ended 0.0097 above that, and the
+   circuit one decision above the replay; at follow, typical, 0.0051, 0.0031 and two
+   decisions. The earlier sequencer's CI run (commit 9cca716) met convert_pos at slow
+   (0.0081) and missed it at fast (0.0238); follow had not run whole before. No attempt has
+   yet aimed at these two rows themselves: the sampled-value part belongs to the detector
+   (pos_sampled_tm_error below), and the rest to the end state of 256 decisions. Both runs
+   are at the production settings, which have not passed ``make convergence``.
 
 pos_sampled_tm_error and neg_sampled_tm_error
    A threshold of V referred to the differentiator output costs about 4e-3 of TM per mV at
@@ -538,16 +575,18 @@ pos_sampled_tm_error and neg_sampled_tm_error
    tgate_ron ("Sampling switch 14.3 kOhm at the slow corner"), and a detector with a large
    input pair ("Detector with a large input pair, not taken"), which read 0.030.
 
-follow, the Convert rows in CI, and the Convert run time
-   A 278 us Convert run at the production settings takes about an hour on one core and more
-   than 88 minutes with eight runs at once, and follow twice that, so CI measures none of
-   them. Attempts to make the runs cheaper at settings that pass ``make convergence``: device
-   bypass off (1.5 % more points at the 2 ns cap, but each iteration costs more), steps set
-   by the error control with the cap raised to 20 ns, and a 4 ns cap with bypass off
-   ("Error-controlled steps lost the sequence"). None passed the check, and none cut the
-   Newton iterations of the 16 us run by more than a quarter (45,039 at the production
-   settings). The plan's remaining means are in the circuit: fewer devices (the sequencer
-   holds 648 of the 1,374 MOSFETs) and fewer separate events.
+the Convert run time
+   A 278 us Convert run at the production settings took 2,005 to 2,427 s with eight runs at
+   once in the CI run of commit 32ca361, and follow 2,835 to 3,083 s at slow and typical,
+   against the plan's 20 minutes for the slow Convert run on one core. The keeper-latch
+   sequencer, with 298 MOSFETs of logic against 477, did not shorten the runs: 197,980 to
+   225,008 points against 194,101 to 216,678, because the switching events, not the device
+   count, set most steps. Attempts to make the runs cheaper at settings that pass
+   ``make convergence``: device bypass off ("Production settings not converged with the
+   keeper-latch sequencer": 1.4 to 1.6 times the wall time), steps set by the error control
+   with the cap raised to 20 ns, and a 4 ns cap with bypass off ("Error-controlled steps
+   lost the sequence"). None passed the check. CI now runs every Convert run and follow to
+   its end within its minutes.
 
 detector_skew
    Attempts: a smaller decision stage with a third preamplifier ("Detector decision stage
