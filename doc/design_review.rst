@@ -223,11 +223,13 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - The production settings are judged against a gear reference with bypass off whose own
        halving changes nothing, and against themselves at half their cap.
      - ``make convergence`` (``nenro/convergence.py``, tested in
-       ``tests/test_convergence.py``); its table is in the README. Run on 2026-12-22 at
-       convert_pos (typical and slow), convert_neg and follow (typical): the reference
-       passes its own halving at each, and the production settings fail, so the
-       whole-circuit figures stay unconfirmed. Gear with bypass off and chgtol 1e-16 at a
-       1 ns cap passed at convert_pos, typical, at 4.5 times the Newton iterations.
+       ``tests/test_convergence.py``); its table is in the README. With the keeper-latch
+       sequencer (runs of 2026-12-22 on commit 731775b) the production settings missed their
+       own halving at eight of nine points and the reference at convert_pos, typical and
+       slow, where the reference passed its own halving; the reference was not run at the
+       other points. Bypass off at 2 ns and at 1 ns missed too. With the earlier sequencer,
+       gear with bypass off and chgtol 1e-16 at a 1 ns cap passed at convert_pos, typical, at
+       4.5 times the Newton iterations. The whole-circuit figures stay unconfirmed.
    * - 25
      - Decisions after a latch swap, 1 to 9 in 256 at slow and fast.
      - serious
@@ -243,10 +245,12 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
        whole there.
      - serious
      - Follow's budget sets CI's time; every main row to gate again.
-     - Open. The Convert runs are now stopped at 88 minutes so that CI ends within 100, and
-       the rows they carry stand in ``signoff/pending`` as not measured. The README's timing
-       table keeps points, iterations and wall time of each whole-circuit run; CI's wall time
-       is in the README.
+     - The CI run of commit 32ca361 ran every Convert run (2,005 to 2,427 s) and follow
+       (2,835 to 3,083 s) to its end with up to eight runs at once, within the 100 and 90
+       minutes that CI gives them, and took about 87 minutes on 8 cores. Every main row gates
+       again; those that miss (convert_pos at slow, follow at typical) stand in
+       ``signoff/pending`` with their figures. The README's timing table keeps points,
+       iterations and wall time of each whole-circuit run.
    * - 27
      - ``settle`` judged the schematic OTA, which since the layout had no wire loads.
      - serious
@@ -284,8 +288,9 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
        sets CI's floor.
      - serious
      - Budget stated by the follow chain; ``make convergence`` prints points and wall time.
-     - ``make convergence`` prints both for every run; CI wall time in the README. Open:
-       follow is still stopped after 20 minutes in CI.
+     - ``make convergence`` prints both for every run; CI wall time in the README. Follow ran
+       whole in the CI run of commit 32ca361 (47 to 51 minutes with up to eight runs at
+       once), and that run ended in about 87 minutes.
    * - 32
      - An agree bench over 128 decisions fails with a perfect model.
      - serious

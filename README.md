@@ -48,76 +48,77 @@ and estimated wire and bottom-plate loads.
 
 ## Results
 
-The CI run of commit 9cca716 (2026-12-22, clean clone, empty HOME, 2,447 s on 8 cores) ran every
-Convert run to its end, with the extracted first integrator, the rebuilt quantizer and the
-production settings, which `make convergence` has not passed. function_typical 0.0159,
-convert_neg 0.0081 (typical), 0.0003 (slow) and 0.0081 (fast), wake 4.86 us and budget 279.5
-uA were met. convert_pos was 0.0159, 0.0081 and 0.0238 (fast, missed). Each 278 us run took
-1,748 to 2,053 s with eight runs at once. follow was stopped at 20 minutes. The table below is
-from the earlier run it names, and `signoff/pending` holds the newer figures of every missed row.
+Every figure below is from the CI run of commit 32ca361 (2026-12-22, clean clone, empty HOME,
+8 cores, about 87 minutes), the first in which every Convert run and follow ran to its end,
+unless its row names another run. That run's `signoff run` ended in SIGNOFF FAIL only because
+`signoff/pending` still listed the two transfers_per_decision rows that it met; the next
+commit removed them and changed no circuit. Whole-circuit rows simulate the first integrator
+from its extracted layout (Magic, parallel fingers merged) and every other block from its
+schematic. The whole-circuit runs use the production solver settings, which have not passed
+`make convergence` (see Convergence), so every whole-circuit figure is unconfirmed. The
+mismatch rows run 20 fixed-seed samples at typical in CI.
 
-The figures below are from the CI run of commit c0717e1 (2026-12-22, clean clone, empty HOME,
-89 minutes on 8 cores), unless a row names another run. Whole-circuit rows simulate the first
-integrator from its extracted layout and every other block from its schematic. Convergence says whether `make convergence` passed for
-the settings that made the figure; it applies to whole-circuit figures only (see
-Convergence).
+| Row | Limit | Typical | Slow | Fast | Netlist | Convergence check |
+|---|---|---|---|---|---|---|
+| function_typical, Convert TM = +0.57 | <= 0.02 | 0.0159 | | | extracted first integrator | failed |
+| convert_pos, tm_error | <= 0.02 | 0.0159 | 0.0238, missed | 0.0159 | extracted first integrator | failed |
+| convert_neg, tm_error | <= 0.02 | 0.0081 | 0.0081 | 0.0003 | extracted first integrator | failed |
+| follow, tm_error at 500 kHz | <= 0.02 | 0.0238, missed | 0.0159 | 0.0159 | extracted first integrator | failed |
+| wake, first passing window | <= 15 us | | 6.16 us | | extracted first integrator | failed |
+| sleep, power-down current | <= 1 uA | | | 0.102 uA | schematic | not applicable |
+| budget, active current | <= 400 uA | 279.0 uA | | | extracted first integrator | failed |
+| pos_sampled_tm_error | <= 0.004 | 0.0035 | 0.0062, missed | 0.0019 | extracted first integrator | failed |
+| neg_sampled_tm_error | <= 0.004 | 0.0071, missed | 0.0037 | 0.0013 | extracted first integrator | failed |
+| pos_transfer_tm_error | <= 0.007 | 0.0078, missed | 0.0078, missed | 0.0078, missed | extracted first integrator | failed |
+| neg_transfer_tm_error | <= 0.007 | 0 | 0.0078, missed | 0.0078, missed | extracted first integrator | failed |
+| pos_transfers_per_decision | 0 | 0 | 0 | 0 | extracted first integrator | failed |
+| neg_transfers_per_decision | 0 | 0 | 0 | 0 | extracted first integrator | failed |
+| settle, first integrator phase margin | >= 55 deg | 79.1 deg | 74.6 deg | 81.1 deg | extracted first integrator (fitted kick response) | not applicable |
+| stability_int2 | >= 55 deg | 66.3 deg | 66.7 deg | 65.1 deg | schematic with wiring estimate | not applicable |
+| stability_cm1 | >= 45 deg | 95.6 deg | 100.2 deg | 93.5 deg | schematic with wiring estimate | not applicable |
+| stability_cm2 | >= 45 deg | 90.6 deg | 91.3 deg | 90.4 deg | schematic with wiring estimate | not applicable |
+| startup, bias settling | <= 5 us | 1.27 us | 1.90 us | 1.21 us | schematic | not applicable |
+| power_on_strobes | >= 6 | 8 | 8 | 8 | extracted first integrator | not judged |
+| int1_transfer, step error | <= 1 % | 0.67 % | 1.17 %, missed | 0.42 % | extracted first integrator | not applicable |
+| tgate_ron, sampling switch | <= 2 kOhm | 0.14 kOhm | 1.71 kOhm | 0.07 kOhm | schematic | not applicable |
+| detector_ratio at 1 MHz | <= 0.004 | 0.0023 | 0.0025 | 0.0021 | schematic | not applicable |
+| detector_skew at 500 kHz | <= 1 ns | 2.41 ns, missed | 2.06 ns, missed | 2.57 ns, missed | schematic | not applicable |
+| sequencer_faults, edges deleted and added | 0 | 0 | | | schematic | not judged |
+| mismatch_detector1_offset, 3 sigma | 1.5 mV | 7.95 mV, missed | | | schematic | not applicable |
+| mismatch_detector2_offset, 3 sigma | 1.5 mV | 10.07 mV, missed | | | schematic | not applicable |
+| mismatch_detector_skew_1mhz, 3 sigma | 1 ns | 3.69 ns, missed | | | schematic | not applicable |
+| mismatch_detector_skew_500khz, 3 sigma | 1 ns | 4.05 ns, missed | | | schematic | not applicable |
+| mismatch_int1_chopped_offset, 3 sigma | 0.001 | 0.00121, missed | | | extracted first integrator | not applicable |
+| mismatch_caps_pos, 3 sigma | 0.002 | 0.00045 | | | schematic | not applicable |
+| mismatch_caps_neg, 3 sigma | 0.002 | 0.00050 | | | schematic | not applicable |
+| mismatch_strongarm_offset, 3 sigma | 20 mV | 17.7 mV | | | schematic | not applicable |
+| model_agreement, model_mismatch, resolve, logic_bench, logic_reset, flow rows | | not built | | | | |
 
-| Row | Limit | Typical | Slow | Fast | Netlist | Run | Convergence |
-|---|---|---|---|---|---|---|---|
-| function_typical, Convert TM = +0.57 | <= 0.02 | not measured, stopped at 88 min; 0.0159 in the CI run of commit 1cd7016 | | | extracted (1cd7016: schematic) | CI | failed |
-| convert_pos, tm_error | <= 0.02 | not measured; 0.0159 | not measured; 0.0153 | not measured; 0.0159 | extracted (1cd7016: schematic) | CI; last figures CI of commit 1cd7016 | failed |
-| convert_neg, tm_error | <= 0.02 | not measured; 0.0081 | not measured; 0.0081 | not measured; 0.0081 | extracted | CI; last figures CI of commit 998949f (slow: 1cd7016, schematic) | failed |
-| follow, tm_error at 500 kHz | <= 0.02 | not measured, stopped at 20 min | not measured | not measured | extracted | CI | failed at typical |
-| wake, first passing window | <= 15 us | | not measured; 4.86 us | | extracted (1cd7016: schematic) | CI; last figure CI of commit 1cd7016 | failed |
-| sleep, power-down current | <= 1 uA | | | 0.103 uA | schematic | CI | not applicable |
-| budget, active current | <= 400 uA | not measured; 276.7 uA | | | extracted (1cd7016: schematic) | CI; last figure CI of commit 1cd7016 | failed |
-| settle, first integrator phase margin | >= 55 deg | 79.1 deg | 74.6 deg | 81.1 deg | extracted (fitted kick response) | CI | not applicable |
-| stability_int2 | >= 55 deg | 66.3 deg | 66.7 deg | 65.1 deg | schematic with wiring estimate | CI | not applicable |
-| stability_cm1 | >= 45 deg | 95.6 deg | 100.2 deg | 93.5 deg | schematic with wiring estimate | CI | not applicable |
-| stability_cm2 | >= 45 deg | 90.6 deg | 91.3 deg | 90.4 deg | schematic with wiring estimate | CI | not applicable |
-| startup, bias settling | <= 5 us | 1.27 us | 1.90 us | 1.21 us | schematic | CI | not applicable |
-| power_on_strobes | >= 6 | 8 | 8 | 8 | extracted | CI | not judged |
-| int1_transfer, step error | <= 1 % | 0.67 % | 1.18 %, missed | 0.42 % | extracted | CI | not applicable |
-| tgate_ron, sampling switch | <= 2 kOhm | 0.14 kOhm | 1.71 kOhm | 0.07 kOhm | schematic | CI | not applicable |
-| detector_ratio at 1 MHz | <= 0.004 | 0.0023 | 0.0025 | 0.0021 | schematic | CI | not applicable |
-| detector_skew at 500 kHz | <= 1 ns | 2.41 ns, missed | 2.06 ns, missed | 2.57 ns, missed | schematic | CI | not applicable |
-| sequencer_faults, edges deleted and added | 0 | 0 | | | schematic | CI | not judged |
-| pos and neg sampled_tm_error, transfer_tm_error, transfers_per_decision | 0.004, 0.007, 0 | not measured | not measured | not measured | extracted | CI; last figures in `signoff/pending` | failed |
-| model_agreement, model_mismatch, resolve, logic_bench, logic_reset, flow rows | | not built | | | | | |
+"Failed" means that the production settings, with which the figure was made, missed
+`make convergence`; "not judged" marks a whole-circuit bench that the check does not cover.
+The typical, slow and fast figures of settle, stability, startup, int1_transfer, tgate_ron
+and the detector rows are as the report of that run gives them where it prints three values
+(the worst with its corner, and the range); where this table gives a middle value that the
+report does not print, it is from the CI run of commit c0717e1, whose blocks other than the
+sequencer are the same. The settle, int1_transfer and chopped-offset runs simulate the
+extracted first integrator: each run's `cells.spice` begins with "integrator1, extracted by
+Magic", although `signoff`'s table marks those rows as schematic (listed in
+`signoff/pending`). The mismatch rows' slow and fast figures from `signoff sim --samples 20`
+of 2026-12-21 and 2026-12-22 are in `signoff/pending`.
 
-"Not measured" means that CI stopped the run before it ended; the figure after it is the last
-one measured, with its run, and stands unconfirmed. "Not judged" marks a whole-circuit bench
-that `make convergence` does not cover. The settle, int1_transfer and chopped-offset figures
-come from the extracted first integrator: each of those runs' cells (`cells.spice` in its run
-folder) begins with "integrator1, extracted by Magic", although `signoff`'s table marks the
-rows as schematic (listed in `signoff/pending`).
+The mean of 256 decisions moves in steps of 1/128 (0.0078), so tm_error takes the values
+0.0003, 0.0081, 0.0159 and 0.0238 near TM = 0.57. Where convert_pos (slow) and follow
+(typical) miss, the sampled values' error, the end state of the ideal loop replayed with the
+circuit's own sampled values, and one or two decisions apart from that replay add up to the
+fourth step (`doc/failures.rst`, Rows missed after three attempts). Every Convert run and
+follow held one transfer of each channel in every decision.
 
-The model, resolve, decimator and flow rows have no bench yet. A Convert run with the present
-circuit needs longer than CI gives it (see Simulation time), so its rows are listed in
-`signoff/pending` as not measured, with their last figures. The plot shows a typical Convert
-run: y1 and y2 above, and the running mean of the decisions from the release of the
-integrators' reset below (schematic first integrator, the typical convert_pos run of the CI
-run of 2026-12-21 at commit 1cd7016, plotted by `doc/plot_convert.py`).
+The plot shows a typical Convert run: y1 and y2 above, and the running mean of the decisions
+from the release of the integrators' reset below (schematic first integrator and the earlier
+sequencer, the typical convert_pos run of the CI run of 2026-12-21 at commit 1cd7016, plotted
+by `doc/plot_convert.py`).
 
 ![Typical Convert run](doc/convert_typical.png)
-
-The short mismatch benches run 20 fixed-seed samples (`signoff sim ... --samples 20`,
-2026-12-21, schematic); the sign-off runs their samples at typical only. The typical column
-of the chopped-offset row is from the extracted first integrator in the CI run of commit
-998949f, and its slow and fast columns are from the first circuit and were not run again.
-The StrongARM row is from the rebuilt quantizer (`signoff sim --samples 20`, 2026-12-22,
-the larger of the two tails' 3 sigma), which was not run at fast.
-
-| Row | Limit (3 sigma) | Typical | Slow | Fast |
-|---|---|---|---|---|
-| mismatch_detector1_offset | 1.5 mV | 7.95 mV, missed | 7.85 mV, missed | 8.14 mV, missed |
-| mismatch_detector2_offset | 1.5 mV | 10.07 mV, missed | 9.73 mV, missed | 10.52 mV, missed |
-| mismatch_detector_skew_1mhz | 1 ns | 3.69 ns, missed | 4.59 ns, missed | 3.05 ns, missed |
-| mismatch_detector_skew_500khz | 1 ns | 4.05 ns, missed | 4.83 ns, missed | 3.66 ns, missed |
-| mismatch_int1_chopped_offset | 0.001 | 0.00116, missed | 0.00021 | 0.00134, missed |
-| mismatch_caps_pos, capacitor ratios at +0.6 | 0.002 | 0.00045 | 0.00045 | 0.00046 |
-| mismatch_caps_neg, capacitor ratios at -0.6 | 0.002 | 0.00050 | 0.00050 | 0.00050 |
-| mismatch_strongarm_offset | 20 mV | 17.7 mV | 18.9 mV | not run |
 
 ## Convergence
 
@@ -149,97 +150,119 @@ of each channel, fails the comparison. The limits:
 | production against reference, and against production_half | 0.25 ns | 2 ns | 0.0005 | 0.16 mV |
 | reference_double against reference | 0.05 ns | 0.1 ns | 0.0001 | 0.03 mV |
 
-The check was run on 2026-12-22 on commit 3f6c0a5, in parts, with up to nine runs at once
-on the 8 cores, so its wall times are not those of a run alone. That circuit differs from the
-present one only in the second integrator's OTA, which now carries its wiring estimate
-(`ota_wired`); the check was not repeated after that. convert_neg and follow at slow and all
-three points at fast were not run, and `python3 -m nenro.convergence` reports each of them
-as a check that could not run.
+The check was run on 2026-12-22 in parts, on commit 731775b (the circuit of commit 32ca361),
+with `signoff sim benches/convergence.toml` at the settings and corners below and two to
+eight runs at once on the 8 cores, so its wall times are not those of a run alone. Because
+the reference was run at two points only, `python3 -m nenro.convergence`, which needs all
+four settings of a point, was not used; its `summarize` and `compare` functions were called
+point by point on the runs that exist, with the same limits. `make convergence` as a whole
+has not been run on this circuit: the reference at convert_neg, follow and the fast corner
+is "not run" below.
 
 | Bench | Corner | Settings | Points | Iterations | Seconds | Sampled TM | Residual (mV) |
 |---|---|---|---|---|---|---|---|
-| convergence_follow | typical | production | 15908 | 57239 | 431 | 0.57496 | 2.963 |
-| convergence_follow | typical | production_half | 30163 | 93138 | 683 | 0.57499 | 3.438 |
-| convergence_follow | typical | reference | 250846 | 610712 | 5579 | 0.57385 | 2.330 |
-| convergence_follow | typical | reference_double | 142778 | 397353 | 3602 | 0.57384 | 2.328 |
-| convergence_pos | typical | production | 10086 | 45039 | 212 | 0.57731 | 5.257 |
-| convergence_pos | typical | production_half | 18118 | 66126 | 313 | 0.57541 | 5.598 |
-| convergence_pos | typical | reference | 153118 | 404853 | 3115 | 0.57705 | 5.140 |
-| convergence_pos | typical | reference_double | 92651 | 286681 | 2152 | 0.57706 | 5.135 |
-| convergence_pos | slow | production | 10022 | 47795 | 384 | 0.56941 | 3.506 |
-| convergence_pos | slow | production_half | 18138 | 67141 | 584 | 0.56235 | 6.283 |
-| convergence_pos | slow | reference | 151015 | 400074 | 3541 | 0.57549 | 2.947 |
-| convergence_pos | slow | reference_double | 90939 | 281475 | 2627 | 0.57550 | 2.951 |
-| convergence_neg | typical | production | 9671 | 41462 | 312 | -0.57691 | -1.733 |
-| convergence_neg | typical | production_half | 17882 | 64827 | 467 | -0.57608 | -1.528 |
-| convergence_neg | typical | reference | 152903 | 405417 | 3503 | -0.57757 | -2.339 |
-| convergence_neg | typical | reference_double | 92564 | 288113 | 2401 | -0.57758 | -2.336 |
+| convergence_pos | typical | production | 9944 | 45172 | 117 | 0.57473 | 3.201 |
+| convergence_pos | typical | production_half | 17568 | 59749 | 192 | 0.57578 | 5.373 |
+| convergence_pos | typical | reference | 145277 | 364169 | 1402 | 0.57474 | 4.996 |
+| convergence_pos | typical | reference_double | 84279 | 244963 | 843 | 0.57475 | 4.996 |
+| convergence_pos | slow | production | 9333 | 40505 | 106 | 0.57675 | 3.799 |
+| convergence_pos | slow | production_half | 17513 | 58028 | 144 | 0.57319 | 4.178 |
+| convergence_pos | slow | reference | 143484 | 357447 | 1144 | 0.57588 | 3.090 |
+| convergence_pos | slow | reference_double | 82607 | 237435 | 858 | 0.57589 | 3.091 |
+| convergence_pos | fast | production | 10171 | 48680 | 112 | 0.57345 | 5.395 |
+| convergence_pos | fast | production_half | 17556 | 57147 | 140 | 0.57436 | 5.768 |
+| convergence_neg | typical | production | 10061 | 46924 | 142 | -0.57973 | -1.879 |
+| convergence_neg | typical | production_half | 17490 | 59217 | 133 | -0.57852 | -5.434 |
+| convergence_neg | slow | production | 9601 | 42612 | 119 | -0.57515 | -0.494 |
+| convergence_neg | slow | production_half | 17792 | 59003 | 163 | -0.57451 | -0.638 |
+| convergence_neg | fast | production | 10361 | 51737 | 124 | -0.56986 | 0.073 |
+| convergence_neg | fast | production_half | 17668 | 59108 | 158 | -0.57031 | 0.112 |
+| convergence_follow | typical | production | 16146 | 61964 | 174 | 0.57669 | 3.085 |
+| convergence_follow | typical | production_half | 29647 | 87479 | 259 | 0.57721 | -0.995 |
+| convergence_follow | slow | production | 15488 | 54759 | 151 | 0.57396 | 2.066 |
+| convergence_follow | slow | production_half | 29726 | 85288 | 193 | 0.57771 | 4.473 |
+| convergence_follow | fast | production | 16450 | 64994 | 168 | 0.57632 | 2.965 |
+| convergence_follow | fast | production_half | 29828 | 85072 | 219 | 0.57591 | 2.262 |
 
 | Bench | Corner | Run | Against | Shift 1, largest (ns) | Shift 2, largest (ns) | Skew (ns) | TM | Residual (mV) | Unmatched | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| convergence_follow | typical | production | reference | -1.106, 1.986 | +0.724, 1.876 | 1.830 | 0.00111 | 0.632 | 0 | FAIL |
-| convergence_follow | typical | production | production_half | -0.225, 1.253 | -4.811, 6.215 | 4.587 | 0.00003 | 0.475 | 0 | FAIL |
-| convergence_follow | typical | reference_double | reference | +0.019, 0.039 | +0.010, 0.023 | 0.010 | 0.00000 | 0.002 | 0 | pass |
-| convergence_pos | typical | production | reference | -1.080, 2.027 | -1.008, 2.151 | 0.072 | 0.00026 | 0.117 | 0 | pass |
-| convergence_pos | typical | production | production_half | -0.066, 1.283 | +0.024, 1.622 | 0.089 | 0.00190 | 0.341 | 0 | FAIL |
-| convergence_pos | typical | reference_double | reference | +0.025, 0.046 | +0.030, 0.062 | 0.005 | 0.00001 | 0.005 | 0 | pass |
-| convergence_pos | slow | production | reference | -1.753, 2.553 | -1.513, 2.561 | 0.240 | 0.00608 | 0.558 | 0 | FAIL |
-| convergence_pos | slow | production | production_half | -0.972, 2.394 | -0.846, 2.572 | 0.127 | 0.00706 | 2.778 | 0 | FAIL |
-| convergence_pos | slow | reference_double | reference | +0.028, 0.057 | +0.029, 0.078 | 0.001 | 0.00001 | 0.003 | 0 | pass |
-| convergence_neg | typical | production | reference | -1.145, 2.054 | -1.163, 2.128 | 0.018 | 0.00066 | 0.606 | 0 | FAIL |
-| convergence_neg | typical | production | production_half | -0.201, 1.064 | -0.047, 1.304 | 0.155 | 0.00084 | 0.204 | 0 | FAIL |
-| convergence_neg | typical | reference_double | reference | +0.020, 0.041 | +0.012, 0.019 | 0.008 | 0.00001 | 0.003 | 0 | pass |
+| convergence_pos | typical | production | reference | -0.910, 1.801 | -0.710, 1.800 | 0.200 | 0.00002 | 1.795 | 0 | FAIL |
+| convergence_pos | typical | production | production_half | -0.140, 1.320 | -0.126, 1.073 | 0.014 | 0.00105 | 2.172 | 0 | FAIL |
+| convergence_pos | typical | reference_double | reference | +0.025, 0.046 | +0.030, 0.062 | 0.005 | 0.00001 | 0.000 | 0 | pass |
+| convergence_pos | slow | production | reference | -1.278, 2.144 | -1.155, 1.954 | 0.123 | 0.00087 | 0.709 | 0 | FAIL |
+| convergence_pos | slow | production | production_half | -0.390, 2.058 | -0.515, 2.048 | 0.124 | 0.00356 | 0.379 | 0 | FAIL |
+| convergence_pos | slow | reference_double | reference | +0.028, 0.058 | +0.029, 0.078 | 0.001 | 0.00001 | 0.001 | 0 | pass |
+| convergence_pos | fast | production | reference | | | | | | | not run |
+| convergence_pos | fast | production | production_half | +0.256, 1.409 | +0.292, 1.795 | 0.035 | 0.00091 | 0.372 | 0 | FAIL |
+| convergence_pos | fast | reference_double | reference | | | | | | | not run |
+| convergence_neg | typical | production | reference | | | | | | | not run |
+| convergence_neg | typical | production | production_half | -0.091, 1.397 | -0.264, 1.332 | 0.173 | 0.00121 | 3.554 | 0 | FAIL |
+| convergence_neg | typical | reference_double | reference | | | | | | | not run |
+| convergence_neg | slow | production | reference | | | | | | | not run |
+| convergence_neg | slow | production | production_half | -0.378, 2.223 | -0.287, 1.752 | 0.091 | 0.00064 | 0.145 | 0 | FAIL |
+| convergence_neg | slow | reference_double | reference | | | | | | | not run |
+| convergence_neg | fast | production | reference | | | | | | | not run |
+| convergence_neg | fast | production | production_half | -0.243, 1.564 | -0.089, 1.250 | 0.154 | 0.00046 | 0.039 | 0 | pass |
+| convergence_neg | fast | reference_double | reference | | | | | | | not run |
+| convergence_follow | typical | production | reference | | | | | | | not run |
+| convergence_follow | typical | production | production_half | -0.178, 1.291 | -4.830, 6.334 | 4.651 | 0.00051 | 4.080 | 0 | FAIL |
+| convergence_follow | typical | reference_double | reference | | | | | | | not run |
+| convergence_follow | slow | production | reference | | | | | | | not run |
+| convergence_follow | slow | production | production_half | -0.339, 1.620 | -5.559, 7.003 | 5.220 | 0.00375 | 2.406 | 0 | FAIL |
+| convergence_follow | slow | reference_double | reference | | | | | | | not run |
+| convergence_follow | fast | production | reference | | | | | | | not run |
+| convergence_follow | fast | production | production_half | -0.192, 1.368 | -1.235, 3.402 | 1.043 | 0.00041 | 0.703 | 0 | FAIL |
+| convergence_follow | fast | reference_double | reference | | | | | | | not run |
 
-The reference agrees with its own halving at every point run, so it serves. The production
-settings fail: against their own halving at every point, and against the reference at three
-of the four. At convert_pos at typical they sit within every limit of the reference, but a
-1 ns cap moves the sampled TM by 0.0019, so that agreement is one point of an error that does
-not converge. At slow the production settings read the sampled TM 0.0061 below the reference
-and at follow they skew the channels by 1.8 ns against it. The whole-circuit figures made at
-the production settings are therefore unconfirmed, and every table below says so.
-
-One setting passed at the one point where it was tried: gear (maxord 2) with bypass off and
-chgtol 1e-16 at a 1 ns cap read the convert_pos point at typical within 0.06 ns, 0.00002 of
-sampled TM and 0.003 mV of the reference, and within 0.04 ns and 0.00004 of itself at 0.5 ns.
-It took 49,210 points and 203,959 Newton iterations for the 16 us (1,927 s with nine runs on
-the machine), about 4.5 times the production settings' iterations. The attempts that failed
-are in `doc/failures.rst` (Production settings not converged).
+The reference agrees with its own halving at both points where it ran, so it serves there.
+The production settings fail: against their own halving at eight of the nine points, where
+a 1 ns cap moves the sampled TM by up to 0.0038, the y1 residual by up to 4.1 mV and, in
+follow at typical and slow, the second channel's openings by about 5 ns; and against the
+reference at both points where it ran, on the y1 residual (1.8 and 0.7 mV against 0.16 mV),
+while the instants and the sampled TM sit within their limits there. Latches that no step can
+swap therefore did not make these settings converge. Two other settings were tried at
+convert_pos and follow at typical against the same reference (the runs' figures are in
+`doc/failures.rst`, Production settings not converged with the keeper-latch sequencer):
+device bypass off at the 2 ns cap, which removed follow's 5 ns shift but missed on the
+sampled TM (0.00073 to 0.00093) and the residual (0.25 mV) at 1.4 to 1.6 times the wall
+time, and bypass off at a 1 ns cap, which passed against the reference at convert_pos but
+missed its own halving. The whole-circuit figures made at the production settings therefore
+stay unconfirmed, and the Results table says so.
 
 ## Simulation time
 
 The production settings (`benches/whole_circuit.inc`) cap the time step at 2 ns, damp the
 trapezoidal rule (xmu = 0.4) and keep ngspice's device bypass on. The whole circuit holds
-1,049 MOSFET instances: 648 in the sequencer (171 of them in its 24 line drivers), 124 in the
-first integrator (354 extracted transistors with their parallel fingers merged), 68 in the
-quantizer, 79 in the bias, 58 in the second integrator and 36 in each detector. Every Newton
-iteration loads every device, so most of a run's time is spent in device loads, and a 2 ns
-point takes about five iterations. The table below was measured before the quantizer was
-rebuilt and before the extraction was merged. With both, a 47 us convert_short run at typical
-took 542 s, 31,605 points and 156,536 iterations (`signoff sim` of 2026-12-22, commit a5f5566,
-beside other runs), against 686 s with Magic's netlist unmerged.
+870 MOSFET instances: 469 in the sequencer (298 of logic and 171 in its 24 line drivers), 124
+in the first integrator (354 extracted transistors with their parallel fingers merged), 68 in
+the quantizer, 79 in the bias, 58 in the second integrator and 36 in each detector; the
+earlier sequencer's 648 made it 1,049. Every Newton iteration loads every device, and a
+point takes four to five iterations.
 
 | Run | Simulated time | Time points | Newton iterations | Wall time | Conditions |
 |---|---|---|---|---|---|
-| convergence_pos, typical, production settings | 16 us | 10,086 | 45,039 | 212 s | `make convergence` runs of 2026-12-22, four runs at once |
-| convergence_pos, slow, production settings | 16 us | 10,022 | 47,795 | 384 s | as above, up to nine runs at once |
-| convergence_neg, typical, production settings | 16 us | 9,671 | 41,462 | 312 s | as above |
-| convergence_follow, typical, production settings | 28 us | 15,908 | 57,239 | 431 s | as above |
-| convergence_pos, typical, reference (0.125 ns) | 16 us | 153,118 | 404,853 | 3,115 s | as above |
-| convergence_follow, typical, reference (0.125 ns) | 28 us | 250,846 | 610,712 | 5,579 s | as above |
-| convergence_pos, typical, gear, bypass off, chgtol 1e-16, 1 ns | 16 us | 49,210 | 203,959 | 1,927 s | as above |
-| convert_neg, typical, production settings | 278 us | | | 6,161 s | CI run of commit 998949f, eight runs at once |
-| convert_neg, fast, production settings | 278 us | | | 6,521 s | as above |
-| convert_pos, slow, and convert_neg, fast, bypass off | 278 us | | | not finished in 110 minutes | `signoff sim` of 2026-12-22, beside seven other runs |
+| convert_pos, typical | 278 us | 219,458 | 981,436 | 2,260 s | CI run of commit 32ca361, eight runs at once |
+| convert_pos, slow | 278 us | 197,980 | 880,530 | 2,005 s | as above |
+| convert_pos, fast | 278 us | 219,806 | 1,035,340 | 2,364 s | as above |
+| convert_neg, typical | 278 us | 217,865 | 995,357 | 2,285 s | as above |
+| convert_neg, slow | 278 us | 207,244 | 926,244 | 2,055 s | as above |
+| convert_neg, fast | 278 us | 225,008 | 1,071,552 | 2,427 s | as above |
+| follow, typical | 540 us | 353,606 | 1,312,214 | 3,083 s | as above |
+| follow, slow | 540 us | 334,780 | 1,179,762 | 2,835 s | as above |
+| follow, fast | 540 us | 355,200 | 1,321,142 | 3,054 s | as above, started after a Convert run ended |
+| convert_short, typical | 47 us | 35,695 | 155,199 | 307 s | `signoff sim` of 2026-12-22, commit 731775b, seven runs at once |
+| convert_short, typical, bypass off | 47 us | 36,082 | 159,385 | 485 s | as above, with `bypass=0` in a copy of the decks |
 
-A 278 us Convert run at the production settings therefore takes about an hour on one core,
-and follow about two. The plan allows 20 minutes for the slow Convert run on one core (10 as
-a goal), and CI would need follow to end within 90 minutes with eight runs at once, so CI
-stops the Convert runs at 88 minutes and follow at 20, and their rows stand in
-`signoff/pending` as not measured. CI misses the specification's aim of 30 minutes. The CI run of commit c0717e1 took 5,342 s
-(89 minutes) on 8 cores, beside two other simulations for most of it.
-The settings that `make convergence` tried on the way to a cheaper run are recorded in
-`doc/failures.rst` (Production settings not converged, Error-controlled steps lost the
-sequence); none was both converged and cheaper.
+The 16 us and 28 us runs of the convergence check are in the Convergence table. A 278 us
+Convert run at the production settings takes 33 to 40 minutes with eight runs at once, and
+follow 47 to 51, against the plan's 20 minutes for the slow Convert run on one core; the
+keeper-latch sequencer, with 298 MOSFETs of logic against 477, did not shorten them (the
+earlier sequencer's runs took 1,748 to 2,053 s in the CI run of commit 9cca716), because the
+switching events, not the device count, set most steps. Device bypass off costs 3 % more
+iterations but 1.6 times the wall time. CI gives each Convert run 100 minutes and follow 90,
+and follow is started first. The CI run of commit 32ca361 took about 87 minutes on 8 cores,
+within the 100 minutes of the plan and the 120 of its hard limit, and misses the
+specification's aim of 30 minutes.
 
 ## Use
 
@@ -250,7 +273,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 
 | Command | What it does |
 |---|---|
-| `make convert` | runs the typical Convert bench and prints its figures and rows (about an hour on one core) |
+| `make convert` | runs the typical Convert bench and prints its figures and rows (33 to 40 minutes in CI with eight runs at once) |
 | `make test` | unit tests, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim BENCH=follow CORNER=slow` | any bench at one corner, with its figures and rows |
 | `make convergence` | the solver-settings check of the whole-circuit figures, outside CI (see Convergence) |
@@ -517,21 +540,20 @@ comparator delay follows the input slope.
 `signoff/pending` lists every row that is not met and every part of the specification that
 is not built yet, with its measured value or its reason; `make test` prints it. In short:
 
-- function_typical, convert_pos, convert_neg, wake, budget and the six rows that split the
-  Convert error: not measured in CI, which stops the Convert runs at 88 minutes; their last
-  figures are unconfirmed, because the production settings fail `make convergence`;
-- follow: not measured in CI, because the run takes about twice a Convert run;
-- make convergence: the production settings fail against their own halving at typical, and
-  the check has not been run at slow and fast;
-- decisions after a missed request, from solver steps that swap a sequencer latch; device
-  bypass off did not remove them at slow, and latches with weak keepers, which did on an
-  earlier branch, are not rebuilt yet;
-- int1_transfer at slow (1.18 %) and the chopped offset (0.00116) on the extracted first
+- convert_pos at slow and follow at typical (0.0238 against 0.02), and the rows that split
+  the Convert error: sampled_tm_error (0.0062 at slow for +0.57, 0.0071 at typical for
+  -0.57, against 0.004) and transfer_tm_error (one decision in 256, 0.0078, against 0.007);
+  every whole-circuit figure is unconfirmed, because the production settings fail
+  `make convergence`;
+- make convergence: the production settings miss their own halving at eight of nine points
+  and the reference at the two points where it ran, and the reference has not been run at
+  convert_neg, follow or the fast corner;
+- the Convert run time (33 to 40 minutes with eight runs at once against 20 on one core);
+- int1_transfer at slow (1.17 %) and the chopped offset (0.00121) on the extracted first
   integrator, whose summing nodes carry about 0.56 pF of wiring;
-- the sampled TM (0.0034 to 0.0125 against 0.004), which the detector's threshold and skew
-  account for by estimate;
 - detector_skew (2.1 to 2.6 ns), and the detector offset and skew under mismatch;
-- the sequencer's size (477 MOSFETs of logic against 300) and the Convert run time;
-- the alpha sweep, run in part at typical (clean at 0 to 120 degrees);
+- the alpha sweep, run in part at typical with the earlier sequencer;
+- a `signoff` labelling fault (`tool:`): settle, int1_transfer and the chopped offset are
+  marked schematic although their runs simulate the extraction;
 - not built yet: the model and its rows, the resolve bench, the decimator and its flow, the
   second circuit fault and the logic fault.
