@@ -514,13 +514,15 @@ not run there. The figures below are from the schematic, from the `make crossing
 | ota, integrators | stability | stability_cm1 | >= 45 deg | 99.4 deg | 95.5 deg | 96.2 deg | 94.8 deg |
 | ota, integrators | stability | stability_cm2 | >= 45 deg | 91.2 deg | 90.5 deg | 90.6 deg | 90.6 deg |
 | ota, integrators | int1_transfer | int1_transfer | <= 1 % | 0.32 % | 0.25 % | 0.14 % | 0.31 % |
-| sequencer, quantizer | sequencer | sequencer_faults | 0 | | 0 | | |
+| sequencer, quantizer | sequencer | sequencer_faults | 0 | 0 | 0 | | |
 
-The tgate and sequencer rows were run again on 2026-12-21 after the sampling switch was
-widened and the sequencer redesigned (`signoff sim benches/crossings.toml tgate` at all four
-crossings, and `sequencer` at fast_hot_low, the crossing where the first sequencer failed);
-the other rows are from the `make crossings` run above, with the first circuit's switches and
-sequencer, and were not run again. The sequencer row was not run at the other crossings.
+The tgate row was run again on 2026-12-21 after the sampling switch was widened
+(`signoff sim benches/crossings.toml tgate` at all four crossings). The sequencer row is
+from the keeper-latch sequencer (`signoff sim benches/crossings.toml sequencer` at
+fast_hot_low, the crossing where the first sequencer failed, and at slow_cold, 2026-12-22,
+commit 3c2797d); it was not run at the passive crossings. The other rows are from the
+`make crossings` run above, with the first circuit's switches and sequencer, and were not
+run again.
 
 The settle row of this table is from the schematic loop bench of that time; the settle bench
 now judges the extracted first integrator and was not run at the crossings.
