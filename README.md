@@ -114,9 +114,9 @@ fourth step (`doc/failures.rst`, Rows missed after three attempts). Every Conver
 follow held one transfer of each channel in every decision.
 
 The plot shows a typical Convert run: y1 and y2 above, and the running mean of the decisions
-from the release of the integrators' reset below (schematic first integrator and the earlier
-sequencer, the typical convert_pos run of the CI run of 2026-12-21 at commit 1cd7016, plotted
-by `doc/plot_convert.py`).
+from the release of the integrators' reset below (extracted first integrator, the typical
+convert_pos run of the CI run of commit 702b1d8, whose figures equal those of commit 32ca361,
+plotted by `doc/plot_convert.py`).
 
 ![Typical Convert run](doc/convert_typical.png)
 
