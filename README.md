@@ -50,9 +50,12 @@ and estimated wire and bottom-plate loads.
 
 Every figure below is from the CI run of commit 32ca361 (2026-12-22, clean clone, empty HOME,
 8 cores, about 87 minutes), the first in which every Convert run and follow ran to its end,
-unless its row names another run. That run's `signoff run` ended in SIGNOFF FAIL only because
-`signoff/pending` still listed the two transfers_per_decision rows that it met; the next
-commit removed them and changed no circuit. Whole-circuit rows simulate the first integrator
+unless the text names another run. That run's `signoff run` ended in SIGNOFF FAIL only
+because `signoff/pending` still listed the two transfers_per_decision rows that it met; the
+next commit, 702b1d8, removed them and changed no circuit, and its CI run (4,108 s, exit 0,
+SIGNOFF OPEN) gave the same figure in every whole-circuit row that was compared (tm_error,
+sampled and transfer errors, transfers per decision, wake and budget of every Convert run and
+follow). Whole-circuit rows simulate the first integrator
 from its extracted layout (Magic, parallel fingers merged) and every other block from its
 schematic. The whole-circuit runs use the production solver settings, which have not passed
 `make convergence` (see Convergence), so every whole-circuit figure is unconfirmed. The
@@ -241,28 +244,32 @@ point takes four to five iterations.
 
 | Run | Simulated time | Time points | Newton iterations | Wall time | Conditions |
 |---|---|---|---|---|---|
-| convert_pos, typical | 278 us | 219,458 | 981,436 | 2,260 s | CI run of commit 32ca361, eight runs at once |
-| convert_pos, slow | 278 us | 197,980 | 880,530 | 2,005 s | as above |
-| convert_pos, fast | 278 us | 219,806 | 1,035,340 | 2,364 s | as above |
-| convert_neg, typical | 278 us | 217,865 | 995,357 | 2,285 s | as above |
-| convert_neg, slow | 278 us | 207,244 | 926,244 | 2,055 s | as above |
-| convert_neg, fast | 278 us | 225,008 | 1,071,552 | 2,427 s | as above |
-| follow, typical | 540 us | 353,606 | 1,312,214 | 3,083 s | as above |
-| follow, slow | 540 us | 334,780 | 1,179,762 | 2,835 s | as above |
-| follow, fast | 540 us | 355,200 | 1,321,142 | 3,054 s | as above, started after a Convert run ended |
+| convert_pos, typical | 278 us | 219,458 | 981,436 | 1,955 s | CI run of commit 702b1d8, eight runs at once |
+| convert_pos, slow | 278 us | 197,980 | 880,530 | 1,705 s | as above |
+| convert_pos, fast | 278 us | 219,806 | 1,035,340 | 2,056 s | as above |
+| convert_neg, typical | 278 us | 217,865 | 995,357 | 1,971 s | as above |
+| convert_neg, slow | 278 us | 207,244 | 926,244 | 1,919 s | as above |
+| convert_neg, fast | 278 us | 225,008 | 1,071,552 | 2,076 s | as above |
+| follow, typical | 540 us | 353,606 | 1,312,214 | 2,456 s | as above |
+| follow, slow | 540 us | 334,780 | 1,179,762 | 2,246 s | as above |
+| follow, fast | 540 us | 355,200 | 1,321,142 | 2,349 s | as above, started once a Convert run had ended |
 | convert_short, typical | 47 us | 35,695 | 155,199 | 307 s | `signoff sim` of 2026-12-22, commit 731775b, seven runs at once |
 | convert_short, typical, bypass off | 47 us | 36,082 | 159,385 | 485 s | as above, with `bypass=0` in a copy of the decks |
 
-The 16 us and 28 us runs of the convergence check are in the Convergence table. A 278 us
-Convert run at the production settings takes 33 to 40 minutes with eight runs at once, and
-follow 47 to 51, against the plan's 20 minutes for the slow Convert run on one core; the
-keeper-latch sequencer, with 298 MOSFETs of logic against 477, did not shorten them (the
-earlier sequencer's runs took 1,748 to 2,053 s in the CI run of commit 9cca716), because the
-switching events, not the device count, set most steps. Device bypass off costs 3 % more
-iterations but 1.6 times the wall time. CI gives each Convert run 100 minutes and follow 90,
-and follow is started first. The CI run of commit 32ca361 took about 87 minutes on 8 cores,
-within the 100 minutes of the plan and the 120 of its hard limit, and misses the
-specification's aim of 30 minutes.
+The 16 us and 28 us runs of the convergence check are in the Convergence table. The same
+runs in the CI run of commit 32ca361 took 2,005 to 2,427 s (Convert) and 2,835 to 3,083 s
+(follow) with the same points and iterations. A 278 us Convert run at the production
+settings therefore takes 28 to 40 minutes with eight runs at once, and follow 37 to 51,
+against the plan's 20 minutes for the slow Convert run on one core; the keeper-latch
+sequencer, with 298 MOSFETs of logic against 477, did not shorten them (the earlier
+sequencer's runs took 1,748 to 2,053 s in the CI run of commit 9cca716, with 194,101 to
+216,678 points), because the switching events, not the device count, set most steps. Device
+bypass off costs 3 % more iterations but 1.6 times the wall time. CI gives each Convert run
+100 minutes and follow 90, and follow is started first. The CI run of commit 702b1d8 (clean
+clone, empty HOME, exit 0) took 4,108 s (68 minutes) on 8 cores, with up to six convergence
+runs beside it once its Convert runs had ended; that of commit 32ca361 took about 87 minutes
+with up to six such runs beside it for its last hour. Both are within the plan's 100 minutes
+and the hard limit of 120, and miss the specification's aim of 30 minutes.
 
 ## Use
 
