@@ -53,9 +53,9 @@ Every figure below is from the CI run of commit 32ca361 (2026-12-22, clean clone
 unless the text names another run. That run's `signoff run` ended in SIGNOFF FAIL only
 because `signoff/pending` still listed the two transfers_per_decision rows that it met; the
 next commit, 702b1d8, removed them and changed no circuit, and its CI run (4,108 s, exit 0,
-SIGNOFF OPEN) gave the same figure in every whole-circuit row that was compared (tm_error,
-sampled and transfer errors, transfers per decision, wake and budget of every Convert run and
-follow). Whole-circuit rows simulate the first integrator
+SIGNOFF OPEN) gave the same figures wherever they were compared: tm_error and the sampled and
+transfer errors of every Convert run and follow, and transfers per decision, the first
+passing window and the active current of every Convert run. Whole-circuit rows simulate the first integrator
 from its extracted layout (Magic, parallel fingers merged) and every other block from its
 schematic. The whole-circuit runs use the production solver settings, which have not passed
 `make convergence` (see Convergence), so every whole-circuit figure is unconfirmed. The
