@@ -224,10 +224,9 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
        halving changes nothing, and against themselves at half their cap.
      - ``make convergence`` (``nenro/convergence.py``, tested in
        ``tests/test_convergence.py``); its table is in the README. With the keeper-latch
-       sequencer (runs of 2026-12-22 on commit 731775b) the production settings missed their
-       own halving at eight of nine points and the reference at convert_pos, typical and
-       slow, where the reference passed its own halving; the reference was not run at the
-       other points. Bypass off at 2 ns and at 1 ns missed too. With the earlier sequencer,
+       sequencer (all 36 runs, 2026-12-22, commit 731775b) the reference passed its own
+       halving at all nine points, and the production settings missed the reference at all
+       nine and their own halving at eight. Bypass off at 2 ns and at 1 ns missed too. With the earlier sequencer,
        gear with bypass off and chgtol 1e-16 at a 1 ns cap passed at convert_pos, typical, at
        4.5 times the Newton iterations. The whole-circuit figures stay unconfirmed.
    * - 25

@@ -373,9 +373,10 @@ Production settings not converged with the keeper-latch sequencer
    cap passed against the reference at convert_pos (0.08 ns skew, 0.0002 of TM, 0.145 mV)
    but missed its own halving (0.77 mV of residual, and 0.0017 of TM at follow). Not fixed:
    no setting tried passes both comparisons, and the trapezoidal rule at 0.5 ns moves away
-   from the reference, as it did with the earlier sequencer. The reference was not run at
-   convert_neg, follow or the fast corner, so ``make convergence`` has not been run whole
-   on this circuit; the runs' table is in the README.
+   from the reference, as it did with the earlier sequencer. All 36 runs of
+   ``make convergence`` were then made on the same commit: the reference passed its own
+   halving at all nine points, and the production settings missed it at all nine (y1
+   residual 0.25 to 1.8 mV) and their own halving at eight; the table is in the README.
 
 Detector with a large input pair, not taken
    A detector with a 14/14 um first pair, its reference gate on a twin of the

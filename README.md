@@ -153,17 +153,27 @@ of each channel, fails the comparison. The limits:
 | production against reference, and against production_half | 0.25 ns | 2 ns | 0.0005 | 0.16 mV |
 | reference_double against reference | 0.05 ns | 0.1 ns | 0.0001 | 0.03 mV |
 
-The check was run on 2026-12-22 in parts, on commit 731775b (the circuit of commit 32ca361),
-with `signoff sim benches/convergence.toml` at the settings and corners below and two to
-eight runs at once on the 8 cores, so its wall times are not those of a run alone. Because
-the reference was run at two points only, `python3 -m nenro.convergence`, which needs all
-four settings of a point, was not used; its `summarize` and `compare` functions were called
-point by point on the runs that exist, with the same limits. `make convergence` as a whole
-has not been run on this circuit: the reference at convert_neg, follow and the fast corner
-is "not run" below.
+The check was run on 2026-12-22 in parts, on commit 731775b (the circuit of commits 32ca361
+and 702b1d8): every bench, corner and setting of `make convergence`, 36 runs, with
+`signoff sim benches/convergence.toml` into several folders and two to eight runs at once on
+the 8 cores (beside the CI runs for part of the time), so the wall times are not those of a
+run alone. The run folders were then gathered into one by symbolic links and read by
+`python3 -m nenro.convergence`, whose output follows; it ended with exit status 1.
 
 | Bench | Corner | Settings | Points | Iterations | Seconds | Sampled TM | Residual (mV) |
 |---|---|---|---|---|---|---|---|
+| convergence_follow | typical | production | 16146 | 61964 | 174 | 0.57669 | 3.085 |
+| convergence_follow | typical | production_half | 29647 | 87479 | 259 | 0.57721 | -0.995 |
+| convergence_follow | typical | reference | 242878 | 568790 | 1433 | 0.57560 | 2.402 |
+| convergence_follow | typical | reference_double | 134334 | 355323 | 901 | 0.57561 | 2.405 |
+| convergence_follow | slow | production | 15488 | 54759 | 151 | 0.57396 | 2.066 |
+| convergence_follow | slow | production_half | 29726 | 85288 | 193 | 0.57771 | 4.473 |
+| convergence_follow | slow | reference | 240709 | 558684 | 1280 | 0.57579 | 3.516 |
+| convergence_follow | slow | reference_double | 132304 | 345084 | 772 | 0.57579 | 3.517 |
+| convergence_follow | fast | production | 16450 | 64994 | 168 | 0.57632 | 2.965 |
+| convergence_follow | fast | production_half | 29828 | 85072 | 219 | 0.57591 | 2.262 |
+| convergence_follow | fast | reference | 242677 | 564484 | 1328 | 0.57513 | 2.591 |
+| convergence_follow | fast | reference_double | 133663 | 347426 | 797 | 0.57508 | 2.581 |
 | convergence_pos | typical | production | 9944 | 45172 | 117 | 0.57473 | 3.201 |
 | convergence_pos | typical | production_half | 17568 | 59749 | 192 | 0.57578 | 5.373 |
 | convergence_pos | typical | reference | 145277 | 364169 | 1402 | 0.57474 | 4.996 |
@@ -174,63 +184,66 @@ is "not run" below.
 | convergence_pos | slow | reference_double | 82607 | 237435 | 858 | 0.57589 | 3.091 |
 | convergence_pos | fast | production | 10171 | 48680 | 112 | 0.57345 | 5.395 |
 | convergence_pos | fast | production_half | 17556 | 57147 | 140 | 0.57436 | 5.768 |
+| convergence_pos | fast | reference | 144831 | 359416 | 905 | 0.57386 | 5.674 |
+| convergence_pos | fast | reference_double | 83456 | 238053 | 608 | 0.57376 | 5.684 |
 | convergence_neg | typical | production | 10061 | 46924 | 142 | -0.57973 | -1.879 |
 | convergence_neg | typical | production_half | 17490 | 59217 | 133 | -0.57852 | -5.434 |
+| convergence_neg | typical | reference | 145309 | 365235 | 916 | -0.58022 | -2.129 |
+| convergence_neg | typical | reference_double | 84450 | 247357 | 631 | -0.58022 | -2.136 |
 | convergence_neg | slow | production | 9601 | 42612 | 119 | -0.57515 | -0.494 |
 | convergence_neg | slow | production_half | 17792 | 59003 | 163 | -0.57451 | -0.638 |
+| convergence_neg | slow | reference | 144444 | 363397 | 955 | -0.57418 | -0.918 |
+| convergence_neg | slow | reference_double | 83748 | 243561 | 604 | -0.57418 | -0.916 |
 | convergence_neg | fast | production | 10361 | 51737 | 124 | -0.56986 | 0.073 |
 | convergence_neg | fast | production_half | 17668 | 59108 | 158 | -0.57031 | 0.112 |
-| convergence_follow | typical | production | 16146 | 61964 | 174 | 0.57669 | 3.085 |
-| convergence_follow | typical | production_half | 29647 | 87479 | 259 | 0.57721 | -0.995 |
-| convergence_follow | slow | production | 15488 | 54759 | 151 | 0.57396 | 2.066 |
-| convergence_follow | slow | production_half | 29726 | 85288 | 193 | 0.57771 | 4.473 |
-| convergence_follow | fast | production | 16450 | 64994 | 168 | 0.57632 | 2.965 |
-| convergence_follow | fast | production_half | 29828 | 85072 | 219 | 0.57591 | 2.262 |
+| convergence_neg | fast | reference | 145809 | 365338 | 855 | -0.57111 | -0.218 |
+| convergence_neg | fast | reference_double | 84577 | 244049 | 573 | -0.57111 | -0.222 |
 
 | Bench | Corner | Run | Against | Shift 1, largest (ns) | Shift 2, largest (ns) | Skew (ns) | TM | Residual (mV) | Unmatched | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
+| convergence_follow | typical | production | reference | -0.738, 1.433 | +1.015, 2.108 | 1.753 | 0.00109 | 0.682 | 0 | FAIL |
+| convergence_follow | typical | production | production_half | -0.178, 1.291 | -4.830, 6.334 | 4.651 | 0.00051 | 4.080 | 0 | FAIL |
+| convergence_follow | typical | reference_double | reference | +0.019, 0.040 | +0.009, 0.022 | 0.010 | 0.00001 | 0.003 | 0 | pass |
+| convergence_follow | slow | production | reference | -1.183, 2.186 | -0.676, 1.561 | 0.507 | 0.00183 | 1.450 | 0 | FAIL |
+| convergence_follow | slow | production | production_half | -0.339, 1.620 | -5.559, 7.003 | 5.220 | 0.00375 | 2.406 | 0 | FAIL |
+| convergence_follow | slow | reference_double | reference | +0.027, 0.070 | +0.025, 0.063 | 0.002 | 0.00000 | 0.000 | 0 | pass |
+| convergence_follow | fast | production | reference | -0.355, 1.050 | +4.003, 5.632 | 4.359 | 0.00119 | 0.374 | 0 | FAIL |
+| convergence_follow | fast | production | production_half | -0.192, 1.368 | -1.235, 3.402 | 1.043 | 0.00041 | 0.703 | 0 | FAIL |
+| convergence_follow | fast | reference_double | reference | +0.015, 0.025 | +0.000, 0.002 | 0.015 | 0.00005 | 0.010 | 0 | pass |
 | convergence_pos | typical | production | reference | -0.910, 1.801 | -0.710, 1.800 | 0.200 | 0.00002 | 1.795 | 0 | FAIL |
 | convergence_pos | typical | production | production_half | -0.140, 1.320 | -0.126, 1.073 | 0.014 | 0.00105 | 2.172 | 0 | FAIL |
 | convergence_pos | typical | reference_double | reference | +0.025, 0.046 | +0.030, 0.062 | 0.005 | 0.00001 | 0.000 | 0 | pass |
 | convergence_pos | slow | production | reference | -1.278, 2.144 | -1.155, 1.954 | 0.123 | 0.00087 | 0.709 | 0 | FAIL |
 | convergence_pos | slow | production | production_half | -0.390, 2.058 | -0.515, 2.048 | 0.124 | 0.00356 | 0.379 | 0 | FAIL |
 | convergence_pos | slow | reference_double | reference | +0.028, 0.058 | +0.029, 0.078 | 0.001 | 0.00001 | 0.001 | 0 | pass |
-| convergence_pos | fast | production | reference | | | | | | | not run |
+| convergence_pos | fast | production | reference | -0.399, 1.543 | +0.189, 1.658 | 0.588 | 0.00041 | 0.279 | 0 | FAIL |
 | convergence_pos | fast | production | production_half | +0.256, 1.409 | +0.292, 1.795 | 0.035 | 0.00091 | 0.372 | 0 | FAIL |
-| convergence_pos | fast | reference_double | reference | | | | | | | not run |
-| convergence_neg | typical | production | reference | | | | | | | not run |
+| convergence_pos | fast | reference_double | reference | +0.024, 0.035 | +0.024, 0.044 | 0.000 | 0.00010 | 0.010 | 0 | pass |
+| convergence_neg | typical | production | reference | -0.652, 1.463 | -0.947, 1.915 | 0.296 | 0.00049 | 0.250 | 0 | FAIL |
 | convergence_neg | typical | production | production_half | -0.091, 1.397 | -0.264, 1.332 | 0.173 | 0.00121 | 3.554 | 0 | FAIL |
-| convergence_neg | typical | reference_double | reference | | | | | | | not run |
-| convergence_neg | slow | production | reference | | | | | | | not run |
+| convergence_neg | typical | reference_double | reference | +0.020, 0.041 | +0.011, 0.017 | 0.009 | 0.00000 | 0.007 | 0 | pass |
+| convergence_neg | slow | production | reference | -1.234, 2.248 | -1.122, 1.971 | 0.112 | 0.00097 | 0.424 | 0 | FAIL |
 | convergence_neg | slow | production | production_half | -0.378, 2.223 | -0.287, 1.752 | 0.091 | 0.00064 | 0.145 | 0 | FAIL |
-| convergence_neg | slow | reference_double | reference | | | | | | | not run |
-| convergence_neg | fast | production | reference | | | | | | | not run |
+| convergence_neg | slow | reference_double | reference | +0.025, 0.068 | +0.017, 0.056 | 0.009 | 0.00000 | 0.002 | 0 | pass |
+| convergence_neg | fast | production | reference | -0.605, 1.510 | -0.826, 1.783 | 0.221 | 0.00125 | 0.291 | 0 | FAIL |
 | convergence_neg | fast | production | production_half | -0.243, 1.564 | -0.089, 1.250 | 0.154 | 0.00046 | 0.039 | 0 | pass |
-| convergence_neg | fast | reference_double | reference | | | | | | | not run |
-| convergence_follow | typical | production | reference | | | | | | | not run |
-| convergence_follow | typical | production | production_half | -0.178, 1.291 | -4.830, 6.334 | 4.651 | 0.00051 | 4.080 | 0 | FAIL |
-| convergence_follow | typical | reference_double | reference | | | | | | | not run |
-| convergence_follow | slow | production | reference | | | | | | | not run |
-| convergence_follow | slow | production | production_half | -0.339, 1.620 | -5.559, 7.003 | 5.220 | 0.00375 | 2.406 | 0 | FAIL |
-| convergence_follow | slow | reference_double | reference | | | | | | | not run |
-| convergence_follow | fast | production | reference | | | | | | | not run |
-| convergence_follow | fast | production | production_half | -0.192, 1.368 | -1.235, 3.402 | 1.043 | 0.00041 | 0.703 | 0 | FAIL |
-| convergence_follow | fast | reference_double | reference | | | | | | | not run |
+| convergence_neg | fast | reference_double | reference | +0.015, 0.025 | +0.023, 0.043 | 0.008 | 0.00000 | 0.004 | 0 | pass |
 
-The reference agrees with its own halving at both points where it ran, so it serves there.
-The production settings fail: against their own halving at eight of the nine points, where
-a 1 ns cap moves the sampled TM by up to 0.0038, the y1 residual by up to 4.1 mV and, in
-follow at typical and slow, the second channel's openings by about 5 ns; and against the
-reference at both points where it ran, on the y1 residual (1.8 and 0.7 mV against 0.16 mV),
-while the instants and the sampled TM sit within their limits there. Latches that no step can
-swap therefore did not make these settings converge. Two other settings were tried at
-convert_pos and follow at typical against the same reference (the runs' figures are in
-`doc/failures.rst`, Production settings not converged with the keeper-latch sequencer):
-device bypass off at the 2 ns cap, which removed follow's 5 ns shift but missed on the
-sampled TM (0.00073 to 0.00093) and the residual (0.25 mV) at 1.4 to 1.6 times the wall
-time, and bypass off at a 1 ns cap, which passed against the reference at convert_pos but
-missed its own halving. The whole-circuit figures made at the production settings therefore
-stay unconfirmed, and the Results table says so.
+convergence: FAILED
+
+The reference agrees with its own halving at all nine points, so it serves. The production
+settings fail against the reference at all nine, mostly on the y1 residual (0.25 to 1.8 mV
+against 0.16 mV) and, in follow at typical and fast, on the channel skew (1.75 and 4.4 ns),
+and against their own halving at eight, where a 1 ns cap moves the sampled TM by up to
+0.0038, the residual by up to 4.1 mV and, in follow, the second channel's openings by up to
+5.6 ns. Latches that no step can swap therefore did not make these settings converge. Two
+other settings were tried at convert_pos and follow at typical against the same reference
+(the runs' figures are in `doc/failures.rst`, Production settings not converged with the
+keeper-latch sequencer): device bypass off at the 2 ns cap, which removed follow's 5 ns shift
+but missed on the sampled TM (0.00073 to 0.00093) and the residual (0.25 mV) at 1.4 to 1.6
+times the wall time, and bypass off at a 1 ns cap, which passed against the reference at
+convert_pos but missed its own halving. The whole-circuit figures made at the production
+settings therefore stay unconfirmed, and the Results table says so.
 
 ## Simulation time
 
@@ -554,9 +567,8 @@ is not built yet, with its measured value or its reason; `make test` prints it. 
   -0.57, against 0.004) and transfer_tm_error (one decision in 256, 0.0078, against 0.007);
   every whole-circuit figure is unconfirmed, because the production settings fail
   `make convergence`;
-- make convergence: the production settings miss their own halving at eight of nine points
-  and the reference at the two points where it ran, and the reference has not been run at
-  convert_neg, follow or the fast corner;
+- make convergence: the production settings miss the reference at all nine points and their
+  own halving at eight;
 - the Convert run time (33 to 40 minutes with eight runs at once against 20 on one core);
 - int1_transfer at slow (1.17 %) and the chopped offset (0.00121) on the extracted first
   integrator, whose summing nodes carry about 0.56 pF of wiring;
