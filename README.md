@@ -99,15 +99,13 @@ mismatch rows run 20 fixed-seed samples at typical in CI.
 
 "Failed" means that the production settings, with which the figure was made, missed
 `make convergence`; "not judged" marks a whole-circuit bench that the check does not cover.
-The typical, slow and fast figures of settle, stability, startup, int1_transfer, tgate_ron
-and the detector rows are as the report of that run gives them where it prints three values
-(the worst with its corner, and the range); where this table gives a middle value that the
-report does not print, it is from the CI run of commit c0717e1, whose blocks other than the
-sequencer are the same. The settle, int1_transfer and chopped-offset runs simulate the
-extracted first integrator: each run's `cells.spice` begins with "integrator1, extracted by
-Magic", although `signoff`'s table marks those rows as schematic (listed in
-`signoff/pending`). The mismatch rows' slow and fast figures from `signoff sim --samples 20`
-of 2026-12-21 and 2026-12-22 are in `signoff/pending`.
+Every corner's figure of the block rows was read from that run's `spec/values.csv`, and the
+CI run of commit 702b1d8 gave the same values. The settle, int1_transfer and chopped-offset
+runs simulate the extracted first integrator: each run's `cells.spice` carries the line
+"integrator1, extracted by the project" and the merged extraction, although `signoff`'s
+`values.csv` and table mark those rows as schematic (listed in `signoff/pending`). The
+mismatch rows' slow and fast figures from `signoff sim --samples 20` of 2026-12-21 and
+2026-12-22 are in `signoff/pending`.
 
 The mean of 256 decisions moves in steps of 1/128 (0.0078), so tm_error takes the values
 0.0003, 0.0081, 0.0159 and 0.0238 near TM = 0.57. Where convert_pos (slow) and follow
