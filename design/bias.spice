@@ -124,7 +124,10 @@ xbstrtop boost_top boost_mid vss sky130_fd_pr__res_high_po w=1 l=29.57
 xbstrbottom boost_mid boost_bottom vss sky130_fd_pr__res_high_po w=1 l=29.57
 
 * vcm_in1 divider
-* 2 x 120 kOhm, 60 kOhm Thevenin at 7.5 uA, 12 pF (10.5 pF at the low cap corner)
+* 2 x 120 kOhm, 60 kOhm Thevenin at 7.5 uA, 24 pF (21 pF at the low cap corner): the channel's
+* sampling pairs (2 pF tracking) move the node by about 58 mV peak to peak at the 0.63 V swing,
+* and that ripple reaches the transfer through each top plate's wiring capacitance, which is
+* larger on a feedback plate (two transfer switches) than on an input plate
 * pd switches, about 400 Ohm each, matched so that the ratio stays at one half
 xin1cutp in1_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xin1cutn in1_bottom pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -142,6 +145,12 @@ xin1cpc vcm_in1 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xin1cna vcm_in1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xin1cnb vcm_in1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xin1cnc vcm_in1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin1cpd vcm_in1 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin1cpe vcm_in1 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin1cpf vcm_in1 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin1cnd vcm_in1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin1cne vcm_in1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin1cnf vcm_in1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * vcm_in2 divider
 * identical to vcm_in1
@@ -158,6 +167,12 @@ xin2cpc vcm_in2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xin2cna vcm_in2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xin2cnb vcm_in2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xin2cnc vcm_in2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin2cpd vcm_in2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin2cpe vcm_in2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin2cpf vcm_in2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin2cnd vcm_in2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin2cne vcm_in2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xin2cnf vcm_in2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * vcm_out divider
 * 2 x 192 kOhm, 96 kOhm Thevenin at 4.7 uA, otherwise as vcm_in1
@@ -206,8 +221,8 @@ xr2cnb vref2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * MIM bottom plates, 3 % of each MIM
 * Only the upper decoupling halves have their bottom plate off vss (on vdd).
-cbpin1 vdd vss 180f
-cbpin2 vdd vss 180f
+cbpin1 vdd vss 360f
+cbpin2 vdd vss 360f
 cbpout vdd vss 180f
 cbpref1 vdd vss 120f
 cbpref2 vdd vss 120f

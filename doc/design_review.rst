@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan, and a second reading of the plan added two cases. A second
 round read the first circuit and short runs of it, and added findings 15 to 23. A third
 round repeated a 16 us whole-circuit run at several solver settings and read the landed
-circuit with its extracted first integrator, and added findings 24 to 36. This table
-keeps each finding with its failing case, its severity, the fix taken, and the test or run
-that covers it in this project. A run named here is a bench in ``benches/`` run through
+circuit with its extracted first integrator, and added findings 24 to 36; Convert at other
+phases added finding 37. This table keeps each finding with its failing case, its
+severity, the fix taken, and the test or run that covers it in this project. A run named here is a bench in ``benches/`` run through
 ``signoff``; its figures are from the schematic unless the entry says otherwise.
 
 .. list-table::
@@ -120,8 +120,8 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
      - serious
      - Each channel has its own matched reference with its own divider and decoupling, so
        each channel's ripple scales with its own amplitude and cancels in the ratio.
-     - ``startup`` prints each reference's ripple under its channel's draw (115 and 31 mV,
-       in the ratio of the amplitudes). ``convert_short`` at alpha = 0 (typical, extracted
+     - ``startup`` prints each reference's ripple under its channel's draw (58 and 16 mV at
+       typical, in the ratio of the amplitudes). ``convert_short`` at alpha = 0 (typical, extracted
        first integrator, commit f1f8d48) gives sampled_tm_error 0.0019 with one transfer of
        each channel per decision; 180 degrees was not run on the present design.
    * - 14
@@ -326,3 +326,9 @@ that covers it in this project. A run named here is a bench in ``benches/`` run 
        reference, against 0.00026 and 0.12 mV with bypass on; at a 1 ns cap it moved by
        0.0019 from itself, so bypass off alone does not make the settings converge
        (``doc/failures.rst``, Production settings not converged).
+   * - 37
+     - Held bottom plates of the two channels coupled 15 to 17 fF in the drawn integrator;
+       Convert missed 0.02 at 90 degrees.
+     - serious
+     - Bottom-plate shields in the MIM array; vcm_in decoupling doubled.
+     - ``convert_pos90``, every corner, and ``convert_edge``, in CI.

@@ -534,18 +534,47 @@ Extracted integrator misses int1_transfer at the slow corner
    columns only beside the nets that move, would take wiring off the summing nodes; the row
    is listed in ``signoff/pending``.
 
+Convert one or two steps high with the channels 90 degrees apart
+   Convert at TM = +0.57 with channel 2 lagging 90 degrees read 0.0238 at typical, 0.0159
+   at slow and 0.0238 at fast, and at TM = +0.6 0.025 at typical (``signoff sim``
+   convert_pos90 and convert_edge, 2026-12-23, extracted first integrator). Cause, in the
+   extraction: a held bottom plate floats
+   until its transfer, and channel 1's bottom-plate columns ran beside channel 2's input
+   bottom-plate columns in the MIM array's gaps (15 to 17 fF) but not beside its feedback
+   ones (under 2 fF), so channel 1's swing moved channel 2's input samples and not its
+   feedback samples, by an amount that follows the phase. Second, the vcm_in ripple (115 mV
+   peak to peak) reaches the transfer through each top plate's wiring, which is about 50 fF
+   larger on a feedback plate (two transfer switches) than on an input plate. In
+   40-decision runs at fast and 90 degrees the y1 step per decision, fitted as A - d B,
+   gave A / B = 0.5850 against a sampled TM of 0.5769.
+   Attempt 1: vss shields beside every bottom-plate column, in the array and down to the
+   switches, and on each input top plate an off switch to the other summing node, the image
+   of the feedback pair's unselected switch, which brought the top plates within 8 fF of
+   each other. Convert read 0.0081, 0.0159 and 0.0081 at 30 degrees (typical, slow, fast),
+   0.0075, 0.0159 and 0.0159 at 90, 0.0159 at 315 degrees at typical and 0.0016 at +0.6,
+   but the cell grew from 492 to 587 um wide, and int1_transfer, a
+   listed miss, rose from 1.17 to 1.40 % at slow, so it was left out. Shields beside the
+   bottom-plate columns in the array's gaps alone: 505 um, int1_transfer 1.26 %, A / B
+   0.0065 above the sampled TM; with the off switches added, int1_transfer 1.42 %.
+   Fix: the shields in the array's gaps, and the vcm_in decoupling doubled to 24 pF, which
+   halves the ripple: A / B 0.0040 above the sampled TM. Convert then read 0.0159 at 30
+   degrees at every corner, 0.0159, 0.0159 and 0.0081 at 90 (typical, slow, fast), 0.0159
+   at 315 degrees at typical and 0.0172 at +0.6, with pos_sampled_tm_error 0.0019, 0.0039
+   and 0.0019 (``signoff sim``, 2026-12-23, production settings).
+
 Rows missed after three attempts
 --------------------------------
 
 These rows stay in ``signoff/pending`` with their best figures. Each is listed with the
 entries above that record its attempts.
 
-pos_transfer_tm_error and neg_transfer_tm_error
+pos_transfer_tm_error
    The decisions that did not follow one transfer of each channel, traced to steps that
    swapped a sequencer latch, are gone with the keeper-latch sequencer ("Done and pair-used
    latches cleared as the transfer ended" and the entries after it): in the CI run of commit
-   32ca361 every Convert run held one transfer of each channel in every decision. The
-   transfer rows still miss by one decision in 256 (0.0078) at most corners, with every
+   32ca361 every Convert run held one transfer of each channel in every decision. The row
+   still misses by one decision in 256 (0.0078) at every corner (``signoff sim``
+   convert_pos, 2026-12-23; neg_transfer_tm_error reads 0 at every corner), with every
    decision right in count: the circuit's y1 and the ideal loop replayed with its own
    sampled values part by a fraction of a step, and once a decision near the threshold
    differs the two bitstreams' end states are unrelated (plan, Simulation time). Attempts:
@@ -554,23 +583,14 @@ pos_transfer_tm_error and neg_transfer_tm_error
    agree bench over 256 decisions, with the replay difference beside it, is the test that
    tells a transfer error from this end-state term.
 
-convert_pos at slow and follow at typical
-   In the CI run of commit 32ca361 convert_pos read 0.02375 at slow and follow 0.02375 at
-   typical against 0.02; the other corners read 0.0159 and 0.0003 to 0.0159. The mean of
-   256 decisions moves in steps of 1/128 (0.0078). At convert_pos, slow, the sampled values
-   read 0.0062 above TM, the ideal loop replayed with them ended 0.0097 above that, and the
-   circuit one decision above the replay; at follow, typical, 0.0051, 0.0031 and two
-   decisions. The earlier sequencer's CI run (commit 9cca716) met convert_pos at slow
-   (0.0081) and missed it at fast (0.0238); follow had not run whole before. No attempt has
-   yet aimed at these two rows themselves: the sampled-value part belongs to the detector
-   (pos_sampled_tm_error below), and the rest to the end state of 256 decisions. Both runs
-   are at the production settings, which have not passed ``make convergence``.
-
-pos_sampled_tm_error and neg_sampled_tm_error
-   A threshold of V referred to the differentiator output costs about 4e-3 of TM per mV at
-   the measured lag (95 ns at 1 MHz, typical), and a skew of 1 ns about 1.4e-3. The present
+neg_sampled_tm_error
+   The row reads 0.0043 at typical, 0.0014 at slow and 0.0016 at fast (``signoff sim``
+   convert_neg, 2026-12-23); pos_sampled_tm_error is met since the bottom-plate shields and
+   the doubled vcm_in decoupling ("Convert one or two steps high with the channels 90
+   degrees apart"). A threshold of V referred to the differentiator output costs about 4e-3
+   of TM per mV at the measured lag (95 ns at 1 MHz, typical), and a skew of 1 ns about 1.4e-3. The present
    detector's threshold (about 0.5 mV) and the measured skew (1.5 to 2.1 ns in 47 us runs)
-   give 0.004 to 0.005, close to the 0.0060 of the typical run. Attempts: each detector on a
+   give 0.004 to 0.005 by estimate. Attempts: each detector on a
    reference of its own and a retrack at a fixed time after each trough ("Small channel
    sampled late, moved by the large channel"), the sampling switch widened to meet
    tgate_ron ("Sampling switch 14.3 kOhm at the slow corner"), and a detector with a large
@@ -586,8 +606,37 @@ the Convert run time
    ``make convergence``: device bypass off ("Production settings not converged with the
    keeper-latch sequencer": 1.4 to 1.6 times the wall time), steps set by the error control
    with the cap raised to 20 ns, and a 4 ns cap with bypass off ("Error-controlled steps
-   lost the sequence"). None passed the check. CI now runs every Convert run and follow to
-   its end within its minutes.
+   lost the sequence"). None passed the check. In the CI run of commit
+   1e0f7e1 every Convert run and follow ended within its minutes.
+   Looser tolerances were tried on copies of the typical convert_pos deck of the CI run of
+   commit 5df3056, stopped at 20 us, six to eight at once on 8 cores of a 2 GHz AMD EPYC
+   (2026-12-24), each compared with the production run of its own batch by the functions of
+   ``nenro.convergence``. reltol 2e-3, chgtol 1e-13, vntol 1e-5 and abstol 1e-10 together
+   cut the time points (accepted and rejected) from 14,618 to 10,577, the iterations from
+   61,587 to 44,859 and the wall time from 424 to 244 s, but moved the sampled TM by 0.0016
+   and left one cycle without one transfer of each channel; chgtol 1e-13 alone moved the
+   sampled TM by 0.0005 and the y1 residual by 0.27 mV, reltol 2e-3 alone the residual by
+   0.39 mV, and vntol with abstol the channels' skew by 0.26 ns, each beyond the check's
+   limit between two settings. With the four together, caps of 3, 4, 10 and 20 ns cut the
+   points to 7,557, 6,079, 3,907 and 3,586 but needed 45,027, 45,920, 56,024 and 71,484
+   iterations, and each run took longer than at 2 ns. With pd held high, so that nothing
+   switched, the run still took 196 s against 311 s for the looser tolerances in the same
+   batch: the 2 ns cap, with every device loaded at least once a point, sets about two
+   thirds of the time by this comparison. No setting was found that halves the run, which CI
+   on that machine needs.
+   Where the time goes, from the same typical 20 us copy run alone on that machine
+   (2026-12-24): 225 s of analysis against 293 to 428 s in the batches of eight, of which 143 s
+   loading the devices and 51 s factoring, over 61,371 iterations. Of the 12,795 accepted
+   points 9,037 (71 %) sit at the 2 ns cap. After 5 us each 1 us cycle has about 680 points,
+   440 of them at the cap and about 240 in groups at its events, 90 of those between the end of
+   channel 2's transfer and channel 1's retrack (decision, strobe, integrator2's transfer and
+   the chopper). With pd held high the run needed 2.0 iterations a point, so by that comparison
+   the points at the cap take about 18,000 iterations and the event groups, with the 1,823
+   rejected points, the other two thirds of the iterations (the pd-high comparison above
+   weighs time, not iterations). Run as a pair, the sparse solver in place of
+   KLU took 276 s of analysis (factoring 90 s) against 213 s (46 s) for KLU, so KLU stays. A
+   cheaper run therefore needs both fewer or simpler event groups and a cap that only the
+   events need.
 
 detector_skew
    Attempts: a smaller decision stage with a third preamplifier ("Detector decision stage

@@ -51,6 +51,9 @@ ARRAY = [
 
 # Nets that hold charge between sampling and transfer, whose columns get vss shields
 SENSITIVE = re.compile(r"xnetwork_t(in|fb)_|sum_[ab]$|ota_in[pn]$")
+# Bottom plates, which float while held, get shields where their columns run side by side
+# down the MIM array's gaps
+HELD_BOTTOM = re.compile(r"xnetwork_b(in|fb)_")
 
 
 def grid(value):
@@ -193,14 +196,17 @@ def main():
         first, last = math.ceil((x0 - SLOT / 2) / SLOT), math.floor((x1 - SLOT / 2) / SLOT)
         return [index for index in range(first, last + 1) if index not in used]
 
-    def choose(x0, x1, nets):
+    def shielded(net, array):
+        return bool(SENSITIVE.search(net) or array and HELD_BOTTOM.search(net))
+
+    def choose(x0, x1, nets, array=False):
         """Columns for the nets in the range, a sensitive one with a shield on each side, or None."""
         taken, guards, found = set(), set(), []
         for net in nets:
             for index in free(x0, x1):
                 if index in taken or index in guards:
                     continue
-                if SENSITIVE.search(net):
+                if shielded(net, array):
                     if any(side in used and side not in guard_slots or side in taken for side in (index - 1, index + 1)):
                         continue
                     guards |= {index - 1, index + 1}
@@ -211,11 +217,11 @@ def main():
                 return None
         return found
 
-    def take(index, net, y, above):
+    def take(index, net, y, above, array=False):
         assert index not in used
         used.add(index)
         pins.append((net, index, y, above))
-        if SENSITIVE.search(net):
+        if shielded(net, array):
             for side in (index - 1, index + 1):
                 assert side not in used or side in guard_slots, net
                 used.add(side)
@@ -290,13 +296,13 @@ def main():
             key = ARRAY[len(ARRAY) - line][column - 1]
             plates.append(("vss", "vss") if key == "D" else tuple(groups[key].pop(0)[2][:2]))
         wanted = [top for top, _ in plates] + [bottom for _, bottom in plates]
-        chosen = choose(px - CAP_GAP + 1.45, px - 1.45, wanted)
+        chosen = choose(px - CAP_GAP + 1.45, px - 1.45, wanted, array=True)
         assert chosen, f"gap left of column {column} is too narrow"
         for line, (top, bottom) in enumerate(plates, start=1):
             py = array_y0 + line * pitch_y
             top_slot, bottom_slot = chosen[line - 1], chosen[line - 1 + len(plates)]
-            take(top_slot, top, py + 4.0, True)
-            take(bottom_slot, bottom, py + 10.0, True)
+            take(top_slot, top, py + 4.0, True, array=True)
+            take(bottom_slot, bottom, py + 10.0, True, array=True)
             draw_unit(px, py, UNIT, top_slot, bottom_slot, 4.0, 10.0)
 
     # dummy ring, both plates tied to a met3 frame on vss

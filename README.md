@@ -48,41 +48,39 @@ and estimated wire and bottom-plate loads.
 
 ## Results
 
-Every figure below is from the CI run of commit 32ca361 (2026-12-22, clean clone, empty HOME,
-8 cores, about 87 minutes), the first in which every Convert run and follow ran to its end,
-unless the text names another run. That run's `signoff run` ended in SIGNOFF FAIL only
-because `signoff/pending` still listed the two transfers_per_decision rows that it met; the
-next commit, 702b1d8, removed them and changed no circuit, and its CI run (4,108 s, exit 0,
-SIGNOFF OPEN) gave the same figures wherever they were compared: tm_error and the sampled and
-transfer errors of every Convert run and follow, and transfers per decision, the first
-passing window and the active current of every Convert run. Whole-circuit rows simulate the first integrator
-from its extracted layout (Magic, parallel fingers merged) and every other block from its
-schematic. The whole-circuit runs use the production solver settings, which have not passed
-`make convergence` (see Convergence), so every whole-circuit figure is unconfirmed. The
-mismatch rows run 20 fixed-seed samples at typical in CI.
+Every figure below is from the CI run of commit 1e0f7e1 (2026-12-23, clean clone, empty HOME,
+8 cores, 4,980 s, exit 0, integrator1 SIGNOFF PASS, nenro SIGNOFF OPEN), unless the text names
+another run; the `signoff sim` runs of the same circuit on 2026-12-23 gave the same values for
+every whole-circuit row, startup, settle and int1_transfer. Whole-circuit rows simulate the
+first integrator from its extracted layout (Magic, parallel fingers merged) and every other
+block from its schematic. The whole-circuit runs use the production solver settings, which
+have not passed `make convergence` (see Convergence), so every whole-circuit figure is
+unconfirmed. The mismatch rows run 20 fixed-seed samples at typical in CI.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Convergence check |
 |---|---|---|---|---|---|---|
-| function_typical, Convert TM = +0.57 | <= 0.02 | 0.0159 | | | extracted first integrator | failed |
-| convert_pos, tm_error | <= 0.02 | 0.0159 | 0.0238, missed | 0.0159 | extracted first integrator | failed |
-| convert_neg, tm_error | <= 0.02 | 0.0081 | 0.0081 | 0.0003 | extracted first integrator | failed |
-| follow, tm_error at 500 kHz | <= 0.02 | 0.0238, missed | 0.0159 | 0.0159 | extracted first integrator | failed |
-| wake, first passing window | <= 15 us | | 6.16 us | | extracted first integrator | failed |
-| sleep, power-down current | <= 1 uA | | | 0.102 uA | schematic | not applicable |
-| budget, active current | <= 400 uA | 279.0 uA | | | extracted first integrator | failed |
-| pos_sampled_tm_error | <= 0.004 | 0.0035 | 0.0062, missed | 0.0019 | extracted first integrator | failed |
-| neg_sampled_tm_error | <= 0.004 | 0.0071, missed | 0.0037 | 0.0013 | extracted first integrator | failed |
-| pos_transfer_tm_error | <= 0.007 | 0.0078, missed | 0.0078, missed | 0.0078, missed | extracted first integrator | failed |
-| neg_transfer_tm_error | <= 0.007 | 0 | 0.0078, missed | 0.0078, missed | extracted first integrator | failed |
-| pos_transfers_per_decision | 0 | 0 | 0 | 0 | extracted first integrator | failed |
-| neg_transfers_per_decision | 0 | 0 | 0 | 0 | extracted first integrator | failed |
-| settle, first integrator phase margin | >= 55 deg | 79.1 deg | 74.6 deg | 81.1 deg | extracted first integrator (fitted kick response) | not applicable |
+| function_typical, Convert TM = +0.57, channel 2 lagging 30 degrees, 0.8 V common mode | <= 0.02 | 0.0159 | | | extracted first integrator | failed |
+| convert_pos, tm_error, TM = +0.57, 30 degrees, 0.8 V | <= 0.02 | 0.0159 | 0.0159 | 0.0159 | extracted first integrator | failed |
+| convert_pos90, tm_error, TM = +0.57, 90 degrees, 0.8 V | <= 0.02 | 0.0159 | 0.0159 | 0.0081 | extracted first integrator | not judged |
+| convert_edge, tm_error, TM = +0.6, 90 degrees, 0.8 V | <= 0.02 | 0.0172 | | | extracted first integrator | not judged |
+| convert_neg, tm_error, TM = -0.57, 250 degrees, 1.0 V | <= 0.02 | 0.0003 | 0.0003 | 0.0003 | extracted first integrator | failed |
+| follow, tm_error at 500 kHz, TM = +0.57, 330 degrees, 0.8 V | <= 0.02 | 0.0081 | 0.0159 | 0.0081 | extracted first integrator | failed |
+| wake, first passing window (convert_pos: 30 degrees, 0.8 V) | <= 15 us | | 3.84 us | | extracted first integrator | failed |
+| sleep, power-down current | <= 1 uA | | | 0.101 uA | schematic | not applicable |
+| budget, active current (convert_pos: 30 degrees, 0.8 V) | <= 400 uA | 279.0 uA | | | extracted first integrator | failed |
+| pos_sampled_tm_error (convert_pos: 30 degrees, 0.8 V) | <= 0.004 | 0.0019 | 0.0039 | 0.0019 | extracted first integrator | failed |
+| neg_sampled_tm_error (convert_neg: 250 degrees, 1.0 V) | <= 0.004 | 0.0043, missed | 0.0014 | 0.0016 | extracted first integrator | failed |
+| pos_transfer_tm_error (convert_pos: 30 degrees, 0.8 V) | <= 0.007 | 0.0078, missed | 0.0078, missed | 0.0078, missed | extracted first integrator | failed |
+| neg_transfer_tm_error (convert_neg: 250 degrees, 1.0 V) | <= 0.007 | 0 | 0 | 0 | extracted first integrator | failed |
+| pos_transfers_per_decision (convert_pos: 30 degrees, 0.8 V) | 0 | 0 | 0 | 0 | extracted first integrator | failed |
+| neg_transfers_per_decision (convert_neg: 250 degrees, 1.0 V) | 0 | 0 | 0 | 0 | extracted first integrator | failed |
+| settle, first integrator phase margin | >= 55 deg | 79.1 deg | 74.7 deg | 81.0 deg | extracted first integrator (fitted kick response) | not applicable |
 | stability_int2 | >= 55 deg | 66.3 deg | 66.7 deg | 65.1 deg | schematic with wiring estimate | not applicable |
 | stability_cm1 | >= 45 deg | 95.6 deg | 100.2 deg | 93.5 deg | schematic with wiring estimate | not applicable |
 | stability_cm2 | >= 45 deg | 90.6 deg | 91.3 deg | 90.4 deg | schematic with wiring estimate | not applicable |
-| startup, bias settling | <= 5 us | 1.27 us | 1.90 us | 1.21 us | schematic | not applicable |
+| startup, bias settling | <= 5 us | 1.67 us | 2.84 us | 1.24 us | schematic | not applicable |
 | power_on_strobes | >= 6 | 8 | 8 | 8 | extracted first integrator | not judged |
-| int1_transfer, step error | <= 1 % | 0.67 % | 1.17 %, missed | 0.42 % | extracted first integrator | not applicable |
+| int1_transfer, step error | <= 1 % | 0.77 % | 1.26 %, missed | 0.70 % | extracted first integrator | not applicable |
 | tgate_ron, sampling switch | <= 2 kOhm | 0.14 kOhm | 1.71 kOhm | 0.07 kOhm | schematic | not applicable |
 | detector_ratio at 1 MHz | <= 0.004 | 0.0023 | 0.0025 | 0.0021 | schematic | not applicable |
 | detector_skew at 500 kHz | <= 1 ns | 2.41 ns, missed | 2.06 ns, missed | 2.57 ns, missed | schematic | not applicable |
@@ -91,16 +89,22 @@ mismatch rows run 20 fixed-seed samples at typical in CI.
 | mismatch_detector2_offset, 3 sigma | 1.5 mV | 10.07 mV, missed | | | schematic | not applicable |
 | mismatch_detector_skew_1mhz, 3 sigma | 1 ns | 3.69 ns, missed | | | schematic | not applicable |
 | mismatch_detector_skew_500khz, 3 sigma | 1 ns | 4.05 ns, missed | | | schematic | not applicable |
-| mismatch_int1_chopped_offset, 3 sigma | 0.001 | 0.00121, missed | | | extracted first integrator | not applicable |
+| mismatch_int1_chopped_offset, 3 sigma | 0.001 | 0.00116, missed | | | extracted first integrator | not applicable |
 | mismatch_caps_pos, 3 sigma | 0.002 | 0.00045 | | | schematic | not applicable |
 | mismatch_caps_neg, 3 sigma | 0.002 | 0.00050 | | | schematic | not applicable |
 | mismatch_strongarm_offset, 3 sigma | 20 mV | 17.7 mV | | | schematic | not applicable |
 | model_agreement, model_mismatch, resolve, logic_bench, logic_reset, flow rows | | not built | | | | |
 
+The phase is the lag of channel 2 behind channel 1, and the common mode is the input common
+mode; both change the whole-circuit figures. Convert at TM = +0.57 with channel 2 lagging 90
+degrees (convert_pos90) and at TM = +0.6 with the same phase (convert_edge) are rows of their
+own (figures in the table). Convert at 315 degrees at typical, outside CI (`signoff sim
+signoff/nenro.toml convert_pos --corner typical --at alpha=315`, 2026-12-23), read 0.0159.
+
 "Failed" means that the production settings, with which the figure was made, missed
-`make convergence`; "not judged" marks a whole-circuit bench that the check does not cover.
-Every corner's figure of the block rows was read from that run's `spec/values.csv`, and the
-CI run of commit 702b1d8 gave the same values. The settle, int1_transfer and chopped-offset
+`make convergence` on the circuit before the bottom-plate shields (it has not been run on the
+present circuit); "not judged" marks a whole-circuit bench that the check does not cover.
+The figures of the CI run were read from its `spec/values.csv`. The settle, int1_transfer and chopped-offset
 runs simulate the extracted first integrator: each run's `cells.spice` carries the line
 "integrator1, extracted by the project" and the merged extraction, although `signoff`'s
 `values.csv` and table mark those rows as schematic (listed in `signoff/pending`). The
@@ -108,16 +112,12 @@ mismatch rows' slow and fast figures from `signoff sim --samples 20` of 2026-12-
 2026-12-22 are in `signoff/pending`.
 
 The mean of 256 decisions moves in steps of 1/128 (0.0078), so tm_error takes the values
-0.0003, 0.0081, 0.0159 and 0.0238 near TM = 0.57. Where convert_pos (slow) and follow
-(typical) miss, the sampled values' error, the end state of the ideal loop replayed with the
-circuit's own sampled values, and one or two decisions apart from that replay add up to the
-fourth step (`doc/failures.rst`, Rows missed after three attempts). Every Convert run and
-follow held one transfer of each channel in every decision.
+0.0003, 0.0081, 0.0159 and 0.0238 near TM = 0.57. Every Convert run and follow held one
+transfer of each channel in every decision.
 
 The plot shows a typical Convert run: y1 and y2 above, and the running mean of the decisions
 from the release of the integrators' reset below (extracted first integrator, the typical
-convert_pos run of the CI run of commit 702b1d8, whose figures equal those of commit 32ca361,
-plotted by `doc/plot_convert.py`).
+convert_pos run of `signoff sim` on 2026-12-23, plotted by `doc/plot_convert.py`).
 
 ![Typical Convert run](doc/convert_typical.png)
 
@@ -152,7 +152,8 @@ of each channel, fails the comparison. The limits:
 | reference_double against reference | 0.05 ns | 0.1 ns | 0.0001 | 0.03 mV |
 
 The check was run on 2026-12-22 in parts, on commit 731775b (the circuit of commits 32ca361
-and 702b1d8): every bench, corner and setting of `make convergence`, 36 runs, with
+and 702b1d8, before the first integrator's bottom-plate shields and the doubled vcm_in
+decoupling; it has not been run on the present circuit): every bench, corner and setting of `make convergence`, 36 runs, with
 `signoff sim benches/convergence.toml` into several folders and two to eight runs at once on
 the 8 cores (beside the CI runs for part of the time), so the wall times are not those of a
 run alone. The run folders were then gathered into one by symbolic links and read by
@@ -267,20 +268,35 @@ point takes four to five iterations.
 | convert_short, typical | 47 us | 35,695 | 155,199 | 307 s | `signoff sim` of 2026-12-22, commit 731775b, seven runs at once |
 | convert_short, typical, bypass off | 47 us | 36,082 | 159,385 | 485 s | as above, with `bypass=0` in a copy of the decks |
 
-The 16 us and 28 us runs of the convergence check are in the Convergence table. The same
-runs in the CI run of commit 32ca361 took 2,005 to 2,427 s (Convert) and 2,835 to 3,083 s
-(follow) with the same points and iterations. A 278 us Convert run at the production
-settings therefore takes 28 to 40 minutes with eight runs at once, and follow 37 to 51,
-against the plan's 20 minutes for the slow Convert run on one core; the keeper-latch
+The 16 us and 28 us runs of the convergence check are in the Convergence table. With up to
+eight runs at once, a 278 us Convert run (convert_pos, convert_neg, convert_pos90 and
+convert_edge) took 1,623 to 2,519 s (195,438 to 224,314 points) and follow 2,819 to 3,314 s
+in the CI run of commit 1e0f7e1, and 2,005 to 2,427 s and 2,835 to 3,083 s in that of commit
+32ca361: 27 to 42 minutes for Convert and 37 to 55 for follow across the three CI runs named
+here, against the plan's 20 minutes for the slow Convert run on one core. The keeper-latch
 sequencer, with 298 MOSFETs of logic against 477, did not shorten them (the earlier
 sequencer's runs took 1,748 to 2,053 s in the CI run of commit 9cca716, with 194,101 to
 216,678 points), because the switching events, not the device count, set most steps. Device
 bypass off costs 3 % more iterations but 1.6 times the wall time. CI gives each Convert run
-100 minutes and follow 90, and follow is started first. The CI run of commit 702b1d8 (clean
-clone, empty HOME, exit 0) took 4,108 s (68 minutes) on 8 cores, with up to six convergence
-runs beside it once its Convert runs had ended; that of commit 32ca361 took about 87 minutes
-with up to six such runs beside it for its last hour. Both are within the plan's 100 minutes
-and the hard limit of 120, and miss the specification's aim of 30 minutes.
+100 minutes and follow 90; `signoff` chooses the order of the runs, and in the CI runs of
+commits 702b1d8 and d1fda5a follow at fast started only once a Convert run had ended. The CI runs of commits 702b1d8, 32ca361 and
+1e0f7e1 (clean clone, empty HOME, 8 cores, exit 0) took 68, about 87 and 83 minutes, the
+first two with up to six convergence runs beside them for part of the time: within the
+plan's 100 minutes and the hard limit of 120, and over the specification's aim of 30
+minutes. On a machine whose 8 cores are a 2 GHz AMD EPYC, the runs are about three times
+slower. The CI run of commit 1c34014 there (clean clone, empty HOME, 2026-12-24) took 3 h 6
+min and ended SIGNOFF FAIL for nenro, exit 2: with eight runs at once, convert_pos at slow
+and typical took 5,541 and 5,927 s and convert_neg at slow and typical 5,350 and 5,711 s,
+while convert_pos and convert_neg at fast were stopped by their 100-minute time-out and
+follow at every corner by its 90-minute one; convert_pos90 (4,528 to 5,470 s) and
+convert_edge (5,290 s), started once the first runs had ended, gave the figures of the CI
+run of commit 1e0f7e1, as did every run that ended. The CI run of commit 232a686 there
+(2026-12-24), on the same circuit, benches and options, took 3 h 2 min and ended the same
+way, except that convert_pos at fast ended within its minutes (5,886 s of ngspice analysis,
+tm_error 0.0159); convert_neg at fast and follow at every corner were stopped by their
+time-outs, and every run that ended gave the same figures. CI does not fit the plan's 120 minutes
+on such a machine, and no looser tolerance or larger step cap tried there halved a run at
+the same sampled values (Design failures, the Convert run time).
 
 ## Use
 
@@ -291,7 +307,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 
 | Command | What it does |
 |---|---|
-| `make convert` | runs the typical Convert bench and prints its figures and rows (33 to 40 minutes in CI with eight runs at once) |
+| `make convert` | runs the typical Convert bench and prints its figures and rows (27 to 42 minutes in CI with up to eight runs at once) |
 | `make test` | unit tests, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim BENCH=follow CORNER=slow` | any bench at one corner, with its figures and rows |
 | `make convergence` | the solver-settings check of the whole-circuit figures, outside CI (see Convergence) |
@@ -379,16 +395,19 @@ divider charges all five until ready rises.
 
 | Reference | Load | Divider | Thevenin resistance | Decoupling | Current at 1.8 V |
 |---|---|---|---|---|---|
-| vcm_in1 | channel 1 sampling top plates | 2 x 120 kOhm | 60 kOhm | 12 pF | 7.5 uA |
-| vcm_in2 | channel 2 sampling top plates | 2 x 120 kOhm | 60 kOhm | 12 pF | 7.5 uA |
+| vcm_in1 | channel 1 sampling top plates | 2 x 120 kOhm | 60 kOhm | 24 pF | 7.5 uA |
+| vcm_in2 | channel 2 sampling top plates | 2 x 120 kOhm | 60 kOhm | 24 pF | 7.5 uA |
 | vref1 | detector 1 differentiator and preamplifier | 2 x 192 kOhm | 96 kOhm | 8 pF | 4.7 uA |
 | vref2 | detector 2 differentiator and preamplifier | 2 x 192 kOhm | 96 kOhm | 8 pF | 4.7 uA |
 | vcm_out | OTA common mode, second integrator and quantizer top plates | 2 x 192 kOhm | 96 kOhm | 12 pF | 4.7 uA |
 
 The sampling capacitors pull each vcm_in by a ripple in proportion to their own channel's
-amplitude (115 and 31 mV peak to peak in the startup bench at TM = 0.57), so the ripple scales
-both samples of a channel alike and cancels in the ratio. Each detector's own differentiator
-current moves its vref in the same way.
+amplitude (58 and 16 mV peak to peak in the startup bench at TM = 0.57, typical, 2026-12-23),
+so the ripple scales both samples of a channel alike. It cancels in the ratio only as far as
+the input and feedback pairs' top plates carry equal wiring capacitance, through which it
+reaches the transfer, and a feedback top plate carries about 50 fF more (see First integrator
+layout); the 24 pF of decoupling halves the ripple that 12 pF gave. Each detector's own
+differentiator current moves its vref in the same way.
 
 ## First integrator layout
 
@@ -414,43 +433,41 @@ centroid on the centre. The top row of the map is drawn at the top:
 Every net has one met3 track in the channel, and every device or capacitor terminal one met2
 column down or up to it. A vss track lies between every two tracks, and each column of a top
 plate, a summing node or an OTA input has a vss column on both sides. Without the column
-shields the extracted integrator stepped 2.6 to 3.4 % short (see the failures, Layout).
+shields the extracted integrator stepped 2.6 to 3.4 % short (see the failures, Layout). In
+the MIM array's gaps each bottom-plate column has a vss column on both sides too, because a
+held bottom plate floats until its transfer: the extraction couples the bottom plates of the
+two channels by at most 2.9 fF, against 15 to 17 fF between channel 1's and channel 2's input
+bottom plates without those shields (see the failures, Layout).
 
 `signoff run signoff/integrator1.toml` judges the block alone: DRC in the kit's KLayout deck
 and Magic's full rules, LVS, extraction (capacitance only), one row and the planted layout
 fault. In `signoff/nenro.toml` the cell has its layout key, so every bench that instantiates
 integrator1 simulates the extraction, `settle` included (see Phase margin of the drawn
-integrator below). The figures below are from runs on 2026-12-21 of the layout in commit
-283e554 (the failures, Layout, give the earlier drawings).
+integrator below). The figures below are from runs on 2026-12-23 of the present layout.
 
-| Figure | Extracted | Schematic | Run |
-|---|---|---|---|
-| DRC errors, KLayout and Magic | 0 | | `signoff run -j 2 signoff/integrator1.toml` |
-| LVS | 162 devices and 47 ports match | | same |
-| area | 137,070 um2 | | same |
-| MOSFETs | 354 | 132 | same, in the extracted netlist |
-| int1_alone err_pct_max (limit 1 %) | 0.423 typical, 0.668 slow, 0.366 fast | 0.042 typical | same; schematic from `signoff sim --schematic` |
-| int1_transfer err_pct_max (limit 1 %) | 0.667 | 0.128 | `signoff sim signoff/nenro.toml int1_transfer --corner typical` |
-| int1_transfer summing_cm_offset_mv | -45.1 | -42.5 | same |
-| int1_transfer supply_ua | 131.2 | 129.3 | same |
+| Figure | Extracted | Run |
+|---|---|---|
+| DRC errors, KLayout and Magic | 0 | `signoff run -j 1 signoff/integrator1.toml` (SIGNOFF PASS) |
+| LVS | 162 devices and 47 ports match | same |
+| area | 140,575 um2 | same |
+| MOSFETs | 354 in Magic's netlist (132 in the schematic), 124 instances after merging | `make layout` |
+| int1_alone err_pct_max (limit 1 %) | 0.499 typical, 0.750 slow, 0.526 fast | `signoff run -j 1 signoff/integrator1.toml` |
+| int1_transfer err_pct_max (limit 1 %) | 0.772 typical, 1.257 slow, 0.702 fast | `signoff sim signoff/nenro.toml int1_transfer` |
+| int1_transfer summing_cm_offset_mv | -41.7 typical | same |
+| int1_transfer supply_ua | 131.2 typical | same |
 
 `make layout` draws the cell, has `signoff extract` write Magic's netlist to `build/magic/`,
 and merges its parallel fingers with `layout/merge_parallel.py`. The 354 extracted transistors
 become 124 instances with m, each carrying the mean junction area and perimeter of its
 fingers and mult = m, so that the kit's mismatch scales as for the separate fingers. Every
-bench simulates this merged netlist (the cell's `extracted` key). In the runs of 2026-12-22 at
-commit a5f5566 it gave int1_step 0.667 % against 0.668 % for Magic's netlist (worst corner,
-`signoff run signoff/integrator1.toml`, 12 s for the three corners against 26 s), settle 79.12
-deg at typical against 79.1, and int1_transfer 1.174 % at slow against 1.18 %.
+bench simulates this merged netlist (the cell's `extracted` key). On the drawing before the
+bottom-plate shields (runs of 2026-12-22 at commit a5f5566) it gave int1_step 0.667 % against
+0.668 % for Magic's netlist (worst corner, 12 s for the three corners against 26 s), settle
+79.12 deg at typical against 79.1, and int1_transfer 1.174 % at slow against 1.18 %.
 
-After `ota` was split into its devices (`ota_devices`) and `ota_wired`, `signoff run -j 2
-signoff/integrator1.toml` ended SIGNOFF PASS again on 2026-12-22, with the same drawn shapes,
-162 devices and 47 ports matching, and int1_step from 0.366 % to 0.668 % (slow).
-
-In int1_transfer on the extraction, channel 1's step at d = -1 in the third cycle is 0.4996 V
-against 0.5024 V, and channel 2's at d = +1 in the first cycle -0.13764 V against -0.1376 V.
-The extracted summing nodes carry about 0.56 pF of wiring each (0.41 pF of it to vss), and the
-OTA outputs 0.24 pF.
+The extracted summing nodes carry about 0.57 pF of wiring each (0.41 pF of it to vss), and the
+OTA inputs 0.14 pF. A feedback top plate carries 305 to 333 fF in all, an input top plate 256
+to 270 fF, because it has one transfer switch against two.
 
 ### Phase margin of the drawn integrator
 
@@ -480,7 +497,7 @@ the schematic loop at the OTA outputs with `ota_wired`.
 
 The closed-loop fit agrees with the open loop on the schematic within 0.5 degrees, so the
 difference from the drawn integrator is in the circuit. The extracted summing nodes carry
-about 0.56 pF more than the schematic's, which lowers the feedback factor in hold, and the
+about 0.57 pF more than the schematic's, which lowers the feedback factor in hold, and the
 OTA outputs carry 0.24 pF more, so the hold loop crosses over at a lower frequency. Every
 state of the extraction is close to critical damping or beyond it (damping 0.94 to 1.7), and
 a fit window that starts 0.4 ns earlier or later moves the lowest figure by less than 1 degree.
@@ -560,18 +577,19 @@ comparator delay follows the input slope.
 `signoff/pending` lists every row that is not met and every part of the specification that
 is not built yet, with its measured value or its reason; `make test` prints it. In short:
 
-- convert_pos at slow and follow at typical (0.0238 against 0.02), and the rows that split
-  the Convert error: sampled_tm_error (0.0062 at slow for +0.57, 0.0071 at typical for
-  -0.57, against 0.004) and transfer_tm_error (one decision in 256, 0.0078, against 0.007);
+- the rows that split the Convert error: neg_sampled_tm_error (0.0043 at typical for -0.57,
+  against 0.004) and pos_transfer_tm_error (one decision in 256, 0.0078, against 0.007);
   every whole-circuit figure is unconfirmed, because the production settings fail
   `make convergence`;
-- make convergence: the production settings miss the reference at all nine points and their
-  own halving at eight;
-- the Convert run time (33 to 40 minutes with eight runs at once against 20 on one core);
-- int1_transfer at slow (1.17 %) and the chopped offset (0.00121) on the extracted first
-  integrator, whose summing nodes carry about 0.56 pF of wiring;
+- make convergence: on the circuit before the bottom-plate shields, the production settings
+  missed the reference at all nine points and their own halving at eight;
+- the Convert run time (27 to 42 minutes with up to eight runs at once against 20 on one
+  core);
+- int1_transfer at slow (1.26 %) and the chopped offset (0.00116) on the extracted first
+  integrator, whose summing nodes carry about 0.57 pF of wiring;
 - detector_skew (2.1 to 2.6 ns), and the detector offset and skew under mismatch;
-- the alpha sweep, run in part at typical with the earlier sequencer;
+- the alpha sweep: with this sequencer only 30, 90, 250 and 330 degrees at every corner and
+  315 at typical were run;
 - a `signoff` labelling fault (`tool:`): settle, int1_transfer and the chopped offset are
   marked schematic although their runs simulate the extraction;
 - not built yet: the model and its rows, the resolve bench, the decimator and its flow, the
