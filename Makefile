@@ -31,10 +31,15 @@ layout:
 picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py
 
+# Nine jobs start the locked whole-circuit runs (Convert at both signs and follow, each at
+# three corners) together. With eight, signoff starts follow at fast only after a Convert run
+# has ended, because it starts runs in the order of the rows, and follow is the longest run.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 9 ] && echo $$n || echo 9)
+
 signoff: layout
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 pending:
