@@ -51,7 +51,9 @@ and estimated wire and bottom-plate loads.
 Every figure below is from the CI run of commit 1e0f7e1 (2026-12-23, clean clone, empty HOME,
 8 cores, 4,980 s, exit 0, integrator1 SIGNOFF PASS, nenro SIGNOFF OPEN), unless the text names
 another run; the `signoff sim` runs of the same circuit on 2026-12-23 gave the same values for
-every whole-circuit row, startup, settle and int1_transfer. Whole-circuit rows simulate the
+every whole-circuit row, startup, settle and int1_transfer, and the CI run of commit bf9e40c
+(2026-12-24, 6,173 s, exit 0) gave the same value for every row in the table (its
+`spec/values.csv` and `report.json`, read row by row). Whole-circuit rows simulate the
 first integrator from its extracted layout (Magic, parallel fingers merged) and every other
 block from its schematic. The whole-circuit runs use the production solver settings, which
 have not passed `make convergence` (see Convergence), so every whole-circuit figure is
@@ -268,35 +270,25 @@ point takes four to five iterations.
 | convert_short, typical | 47 us | 35,695 | 155,199 | 307 s | `signoff sim` of 2026-12-22, commit 731775b, seven runs at once |
 | convert_short, typical, bypass off | 47 us | 36,082 | 159,385 | 485 s | as above, with `bypass=0` in a copy of the decks |
 
-The 16 us and 28 us runs of the convergence check are in the Convergence table. With up to
-eight runs at once, a 278 us Convert run (convert_pos, convert_neg, convert_pos90 and
-convert_edge) took 1,623 to 2,519 s (195,438 to 224,314 points) and follow 2,819 to 3,314 s
-in the CI run of commit 1e0f7e1, and 2,005 to 2,427 s and 2,835 to 3,083 s in that of commit
-32ca361: 27 to 42 minutes for Convert and 37 to 55 for follow across the three CI runs named
-here, against the plan's 20 minutes for the slow Convert run on one core. The keeper-latch
-sequencer, with 298 MOSFETs of logic against 477, did not shorten them (the earlier
-sequencer's runs took 1,748 to 2,053 s in the CI run of commit 9cca716, with 194,101 to
-216,678 points), because the switching events, not the device count, set most steps. Device
-bypass off costs 3 % more iterations but 1.6 times the wall time. CI gives each Convert run
-100 minutes and follow 90; `signoff` chooses the order of the runs, and in the CI runs of
-commits 702b1d8 and d1fda5a follow at fast started only once a Convert run had ended. The CI runs of commits 702b1d8, 32ca361 and
-1e0f7e1 (clean clone, empty HOME, 8 cores, exit 0) took 68, about 87 and 83 minutes, the
-first two with up to six convergence runs beside them for part of the time: within the
-plan's 100 minutes and the hard limit of 120, and over the specification's aim of 30
-minutes. On a machine whose 8 cores are a 2 GHz AMD EPYC, the runs are about three times
-slower. The CI run of commit 1c34014 there (clean clone, empty HOME, 2026-12-24) took 3 h 6
-min and ended SIGNOFF FAIL for nenro, exit 2: with eight runs at once, convert_pos at slow
-and typical took 5,541 and 5,927 s and convert_neg at slow and typical 5,350 and 5,711 s,
-while convert_pos and convert_neg at fast were stopped by their 100-minute time-out and
-follow at every corner by its 90-minute one; convert_pos90 (4,528 to 5,470 s) and
-convert_edge (5,290 s), started once the first runs had ended, gave the figures of the CI
-run of commit 1e0f7e1, as did every run that ended. The CI run of commit 232a686 there
-(2026-12-24), on the same circuit, benches and options, took 3 h 2 min and ended the same
-way, except that convert_pos at fast ended within its minutes (5,886 s of ngspice analysis,
-tm_error 0.0159); convert_neg at fast and follow at every corner were stopped by their
-time-outs, and every run that ended gave the same figures. CI does not fit the plan's 120 minutes
-on such a machine, and no looser tolerance or larger step cap tried there halved a run at
-the same sampled values (Design failures, the Convert run time).
+The 16 us and 28 us runs of the convergence check are in the Convergence table. `make test`
+runs the sign-off with nine jobs, so the three follow runs start together with the six
+Convert runs of the locked rows, and convert_pos90 and convert_edge start as the first of
+those end. In the CI run of commit bf9e40c (clean clone, empty HOME, 8 cores of a 2.45 GHz
+AMD EPYC, 2026-12-24, exit 0 in 6,173 s, of which the nenro spec check took 6,130 s) the
+six Convert runs took 2,951 to 3,555 s of ngspice analysis with nine runs at once, follow
+4,122 to 4,655 s, and convert_pos90 and convert_edge 2,388 to 2,878 s. Earlier CI runs with
+eight jobs, in which follow at fast started only once a Convert run had ended, took 68 to 87
+minutes on a faster machine (commits 702b1d8, 32ca361 and 1e0f7e1, with Convert runs of
+1,623 to 2,519 s and follow 2,819 to 3,314 s), and over 3 hours on 8 cores of a 2 GHz AMD
+EPYC, where Convert runs at fast and follow at every corner were stopped by their time-outs
+(commits 1c34014 and 232a686). Every run that ended gave the figures of the Results table.
+The plan allows 20 minutes for the slow Convert run on one core and 100 minutes for CI,
+within a hard limit of 120, and the specification aims at 30. The keeper-latch sequencer,
+with 298 MOSFETs of logic against 477, did not shorten the runs (the earlier sequencer's
+took 1,748 to 2,053 s in the CI run of commit 9cca716), because the switching events, not
+the device count, set most steps. Device bypass off costs 3 % more iterations but 1.6 times
+the wall time, and no looser tolerance or larger step cap tried halved a run at the same
+sampled values (Design failures, the Convert run time).
 
 ## Use
 
@@ -307,7 +299,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 
 | Command | What it does |
 |---|---|
-| `make convert` | runs the typical Convert bench and prints its figures and rows (27 to 42 minutes in CI with up to eight runs at once) |
+| `make convert` | runs the typical Convert bench and prints its figures and rows (49 to 59 minutes in CI with nine runs at once) |
 | `make test` | unit tests, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim BENCH=follow CORNER=slow` | any bench at one corner, with its figures and rows |
 | `make convergence` | the solver-settings check of the whole-circuit figures, outside CI (see Convergence) |
@@ -583,8 +575,8 @@ is not built yet, with its measured value or its reason; `make test` prints it. 
   `make convergence`;
 - make convergence: on the circuit before the bottom-plate shields, the production settings
   missed the reference at all nine points and their own halving at eight;
-- the Convert run time (27 to 42 minutes with up to eight runs at once against 20 on one
-  core);
+- the Convert run time (49 to 59 minutes with nine runs at once on 8 cores of a 2.45 GHz AMD
+  EPYC, against 20 on one core);
 - int1_transfer at slow (1.26 %) and the chopped offset (0.00116) on the extracted first
   integrator, whose summing nodes carry about 0.57 pF of wiring;
 - detector_skew (2.1 to 2.6 ns), and the detector offset and skew under mismatch;
