@@ -637,13 +637,12 @@ the Convert run time
    KLU took 276 s of analysis (factoring 90 s) against 213 s (46 s) for KLU, so KLU stays. A
    cheaper run therefore needs both fewer or simpler event groups and a cap that only the
    events need.
-   With the rows of convert_pos90 and convert_edge, CI holds 13 whole-circuit runs. With
-   eight jobs, ``signoff`` started follow at fast only once a Convert run had ended, so the
-   longest chain was a Convert run and then follow, and the CI run of commit 5df3056 did not
-   finish within 7,200 s. ``make test`` now runs the sign-off with nine
-   jobs, so that all three follow runs start first with the six locked Convert runs; the CI
-   run of commit bf9e40c then ended in 6,173 s on 8 cores of a 2.45 GHz AMD EPYC (README,
-   Simulation time). The run time itself is unchanged.
+   With the rows of convert_pos90 and convert_edge, CI holds 13 whole-circuit runs. With eight
+   jobs, ``signoff`` started follow at fast only once a Convert run had ended, so the longest
+   chain was a Convert run and then follow, and the CI run of commit 5df3056 did not finish
+   within 7,200 s. ``make test`` now runs the sign-off with nine jobs, so that all three follow
+   runs start first with the six locked Convert runs (the README's Simulation time gives the CI
+   run of commit bf9e40c). The run time of each run is unchanged.
 
 detector_skew
    Attempts: a smaller decision stage with a third preamplifier ("Detector decision stage

@@ -52,7 +52,7 @@ Every figure below is from the CI run of commit 1e0f7e1 (2026-12-23, clean clone
 8 cores, 4,980 s, exit 0, integrator1 SIGNOFF PASS, nenro SIGNOFF OPEN), unless the text names
 another run; the `signoff sim` runs of the same circuit on 2026-12-23 gave the same values for
 every whole-circuit row, startup, settle and int1_transfer, and the CI run of commit bf9e40c
-(2026-12-24, 6,173 s, exit 0) gave the same value for every row in the table (its
+(2026-12-24, exit 0) gave the same value for every row in the table (its
 `spec/values.csv` and `report.json`, read row by row). Whole-circuit rows simulate the
 first integrator from its extracted layout (Magic, parallel fingers merged) and every other
 block from its schematic. The whole-circuit runs use the production solver settings, which
