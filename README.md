@@ -271,24 +271,24 @@ point takes four to five iterations.
 | convert_short, typical, bypass off | 47 us | 36,082 | 159,385 | 485 s | as above, with `bypass=0` in a copy of the decks |
 
 The 16 us and 28 us runs of the convergence check are in the Convergence table. `make test`
-runs the sign-off with nine jobs, so the three follow runs start together with the six
-Convert runs of the locked rows, and convert_pos90 and convert_edge start as the first of
-those end. In the CI run of commit bf9e40c (clean clone, empty HOME, 8 cores of a 2.45 GHz
-AMD EPYC, 2026-12-24, exit 0 in 6,173 s, of which the nenro spec check took 6,130 s) the
-six Convert runs took 2,951 to 3,555 s of ngspice analysis with nine runs at once, follow
-4,122 to 4,655 s, and convert_pos90 and convert_edge 2,388 to 2,878 s. Earlier CI runs with
-eight jobs, in which follow at fast started only once a Convert run had ended, took 68 to 87
-minutes on a faster machine (commits 702b1d8, 32ca361 and 1e0f7e1, with Convert runs of
-1,623 to 2,519 s and follow 2,819 to 3,314 s), and over 3 hours on 8 cores of a 2 GHz AMD
-EPYC, where Convert runs at fast and follow at every corner were stopped by their time-outs
-(commits 1c34014 and 232a686). Every run that ended gave the figures of the Results table.
-The plan allows 20 minutes for the slow Convert run on one core and 100 minutes for CI,
-within a hard limit of 120, and the specification aims at 30. The keeper-latch sequencer,
-with 298 MOSFETs of logic against 477, did not shorten the runs (the earlier sequencer's
-took 1,748 to 2,053 s in the CI run of commit 9cca716), because the switching events, not
-the device count, set most steps. Device bypass off costs 3 % more iterations but 1.6 times
-the wall time, and no looser tolerance or larger step cap tried halved a run at the same
-sampled values (Design failures, the Convert run time).
+runs the sign-off with nine jobs (one a core where there are more), so the three follow runs
+start together with the six Convert runs of the locked rows, and convert_pos90 and convert_edge
+start as the first of those end. In the CI run of commit bf9e40c (clean clone, empty HOME, 8
+cores of a 2.45 GHz AMD EPYC, 2026-12-24, exit 0 in 6,173 s, of which the nenro spec check took
+6,130 s) the six Convert runs took 2,951 to 3,555 s of ngspice analysis with nine runs at once,
+follow 4,122 to 4,655 s, and convert_pos90 and convert_edge 2,388 to 2,878 s. Earlier CI runs
+with eight jobs, in which follow at fast started only once a Convert run had ended, took 68 to
+87 minutes on a faster machine (commits 702b1d8, 32ca361 and 1e0f7e1, with Convert runs of
+1,623 to 2,519 s and follow 2,819 to 3,314 s), and over 3 hours on 8 cores of a 2 GHz AMD EPYC,
+where Convert runs at fast and follow at every corner were stopped by their time-outs (commits
+1c34014 and 232a686). Every run that ended gave the figures of the Results table. The plan
+allows 20 minutes for the slow Convert run on one core and 100 minutes for CI, within a hard
+limit of 120, and the specification aims at 30. The keeper-latch sequencer, with 298 MOSFETs of
+logic against 477, did not shorten the runs (the earlier sequencer's took 1,748 to 2,053 s in
+the CI run of commit 9cca716), because the switching events, not the device count, set most
+steps. Device bypass off costs 3 % more iterations but 1.6 times the wall time, and no looser
+tolerance or larger step cap tried halved a run at the same sampled values (Design failures,
+the Convert run time).
 
 ## Use
 
