@@ -2,13 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
-specification and the plan, and a second reading of the plan added two cases. A second
-round read the first circuit and short runs of it, and added findings 15 to 23. A third
-round repeated a 16 us whole-circuit run at several solver settings and read the landed
-circuit with its extracted first integrator, and added findings 24 to 36; Convert at other
-phases added finding 37. This table keeps each finding with its failing case, its
-severity, the fix taken, and the test or run that covers it in this project. A run named here is a bench in ``benches/`` run through
-``signoff``; its figures are from the schematic unless the entry says otherwise.
+specification and the plan, and a second reading of the plan added two cases. A second round
+read the first circuit and short runs of it, and added findings 15 to 23. A third round
+repeated a 16 us whole-circuit run at several solver settings and read the landed circuit
+with its extracted first integrator, and added findings 24 to 36. Convert at other phases
+added finding 37. This table keeps each finding with its failing case, its severity, the fix
+taken, and the test or run that covers it in this project. A run named here is a bench in
+``benches/`` run through ``signoff``; its figures are from the schematic unless the entry
+says otherwise.
 
 .. list-table::
    :header-rows: 1
